@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------
+# xschemrc: kit set-up and the project's own symbols
+# ------------------------------------------------------------------
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set top_is_subckt 1
