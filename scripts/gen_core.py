@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# gen_core.py: types out the array and core netlists
+# ------------------------------------------------------------------
+"""Writes zapsram8_array.spice and zapsram8_core.spice.
+
+Both are regular, so they are typed out here rather than drawn. The
+estimated wire loads stand in the array until it is drawn.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROWS    = 16
+COLUMNS = 16
+WORDLINE_WIRE_FF = 10
+BITLINE_WIRE_FF  = 8
+
+
+def bus(name, width):
+    return [f"{name}{index}" for index in range(width)]
+
+
+def wrap(words, indent="+ ", width=100):
+    """SPICE continuation lines of at most width characters."""
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = indent.rstrip()
+        line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def banner(name, description):
+    rule = "* " + "-" * 66
+    return f"{rule}\n* {name}: {description}\n{rule}\n* Written by scripts/gen_core.py; edit the script, not this file.\n"
+
+
+# ------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------
+def array():
+    ports = (bus("WWL", ROWS) + bus("RWL", ROWS) + bus("WBL", COLUMNS) + bus("WBLB", COLUMNS)
+             + bus("RBL", COLUMNS) + ["PRE_N", "PARK", "VDD", "VDD_PRE", "VSS"])
+    lines = [banner("zapsram8_array.spice", "16 x 16 bitcells under the precharge row"),
+             wrap([".subckt", "zapsram8_array"] + ports), ""]
+
+    lines.append("* precharge row")
+    for column in range(COLUMNS):
+        lines.append(f"xpre{column} PRE_N PARK RBL{column} VDD_PRE VSS zapsram8_precharge")
+    lines.append("")
+
+    lines.append("* bitcells, row 0 nearest the wordline drivers and row 15 farthest from the sense stages")
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            lines.append(f"xr{row}c{column} WWL{row} RWL{row} WBL{column} WBLB{column} RBL{column} "
+                         f"q{row}_{column} qb{row}_{column} VDD VSS zapsram8_bitcell")
+    lines.append("")
+
+    lines.append("* estimated wire loads, from a cell pitch of about 4 um by 3 um, until the array is drawn")
+    for row in range(ROWS):
+        lines.append(f"cwwl{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
+        lines.append(f"crwl{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
+    for column in range(COLUMNS):
+        for line in ("WBL", "WBLB", "RBL"):
+            lines.append(f"c{line.lower()}{column} {line}{column} VSS {BITLINE_WIRE_FF}f")
+    lines.append(".ends zapsram8_array")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------
+def core():
+    control = ["PRE_N", "PARK", "RWL_EN", "SAE", "WWL_EN", "WDE"] + bus("ADDR", 4)
+    supplies = ["VDD_CELL", "VDD_PRE", "VDD_ROW", "VDD_COL", "VDD_CTRL", "VSS"]
+    ports = control + bus("D", COLUMNS) + bus("Q", COLUMNS) + ["IDLE"] + supplies
+    lines = [banner("zapsram8_core.spice", "transistor-level core of the macro"),
+             wrap([".subckt", "zapsram8_core"] + ports), ""]
+
+    lines.append("* control buffers, replica wordlines and interlocks")
+    inner = ["pre_n_i", "park_i", "rwl_en_i", "sae_i", "wwl_en_i", "wde_i"] + bus("a", 4)
+    lines.append(wrap(["xcontrol"] + control + inner + ["IDLE", "VDD_CTRL", "VSS", "zapsram8_core_ctrl"]))
+    lines.append("")
+
+    lines.append("* row decoder and wordline drivers")
+    lines.append(wrap(["xdecoder"] + bus("a", 4) + bus("sel", ROWS) + ["VDD_ROW", "VSS", "zapsram8_decoder"]))
+    for row in range(ROWS):
+        lines.append(f"xwordline{row} sel{row} rwl_en_i wwl_en_i rwl{row} wwl{row} VDD_ROW VSS zapsram8_wl_driver")
+    lines.append("")
+
+    lines.append("* array with its precharge row")
+    lines.append(wrap(["xarray"] + bus("wwl", ROWS) + bus("rwl", ROWS) + bus("wbl", COLUMNS) + bus("wblb", COLUMNS)
+                      + bus("rbl", COLUMNS) + ["pre_n_i", "park_i", "VDD_CELL", "VDD_PRE", "VSS", "zapsram8_array"]))
+    lines.append("")
+
+    lines.append("* sense stages and write drivers")
+    for column in range(COLUMNS):
+        lines.append(f"xsense{column} rbl{column} sae_i Q{column} VDD_COL VSS zapsram8_sense")
+    for column in range(COLUMNS):
+        lines.append(f"xwrite{column} D{column} wde_i wbl{column} wblb{column} VDD_COL VSS zapsram8_write_driver")
+    lines.append(".ends zapsram8_core")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", type=Path, help="where the two netlists are written")
+    folder = parser.parse_args(argv).folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "zapsram8_array.spice").write_text(array())
+    (folder / "zapsram8_core.spice").write_text(core())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
