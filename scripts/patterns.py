@@ -45,7 +45,7 @@ class Pattern:
     name: str
     cycles: list
     state: dict = dataclasses.field(default_factory=dict)   # row: word held at the start
-    instance: str = "xmacro"
+    array: str = "xmacro.xcore.xarray"
 
 
 # ------------------------------------------------------------------
@@ -90,7 +90,7 @@ def function_corners():
         Cycle("idle"),
     ]
     state = {row: ONES for row in range(top)}
-    return Pattern("function_corners", cycles, state=state)
+    return Pattern("function_corners", cycles, state=state, array="xcore.xarray")
 
 
 def read_access():
@@ -225,7 +225,7 @@ def write(pattern, folder):
              "* inputs", clock.spice("clk"), chip.spice("cen"), write_enable.spice("wen"), reset.spice("rst_n")]
     lines += [wave.spice(f"a{bit}") for bit, wave in enumerate(address)]
     lines += [wave.spice(f"d{bit}") for bit, wave in enumerate(data)]
-    lines += ["", "* initial cell states"] + state_lines(pattern.state, f"{pattern.instance}.xcore.xarray")
+    lines += ["", "* initial cell states"] + state_lines(pattern.state, pattern.array)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{pattern.name}.spice").write_text("\n".join(lines) + "\n")
     summary = {"bench": pattern.name, "rising_edges": len(times), "end_ns": end_ns, "labels": labels, "checks": checks}

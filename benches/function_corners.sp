@@ -1,0 +1,138 @@
+* ------------------------------------------------------------------
+* function_corners.sp: row 15 through the RTL controller in Icarus
+* ------------------------------------------------------------------
+.include ../spice/zapsram8_cells.spice
+.include ../build/stimulus/function_corners.spice
+
+.param vdd = 1.8
+
+* ------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vddio vddio 0 {vdd}
+
+* ------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------
+xbuffer_clk   in_clk   0 0 vddio vddio clk   sky130_fd_sc_hd__buf_2
+xbuffer_cen   in_cen   0 0 vddio vddio cen   sky130_fd_sc_hd__buf_2
+xbuffer_wen   in_wen   0 0 vddio vddio wen   sky130_fd_sc_hd__buf_2
+xbuffer_rst_n in_rst_n 0 0 vddio vddio rst_n sky130_fd_sc_hd__buf_2
+xbuffer_a0    in_a0    0 0 vddio vddio a0    sky130_fd_sc_hd__buf_2
+xbuffer_a1    in_a1    0 0 vddio vddio a1    sky130_fd_sc_hd__buf_2
+xbuffer_a2    in_a2    0 0 vddio vddio a2    sky130_fd_sc_hd__buf_2
+xbuffer_a3    in_a3    0 0 vddio vddio a3    sky130_fd_sc_hd__buf_2
+cload_clk     clk      0 10f
+cload_cen     cen      0 10f
+cload_wen     wen      0 10f
+cload_rst_n   rst_n    0 10f
+cload_a0      a0       0 10f
+cload_a1      a1       0 10f
+cload_a2      a2       0 10f
+cload_a3      a3       0 10f
+xbuffer_d0    in_d0    0 0 vddio vddio d0    sky130_fd_sc_hd__buf_2
+xbuffer_d1    in_d1    0 0 vddio vddio d1    sky130_fd_sc_hd__buf_2
+xbuffer_d2    in_d2    0 0 vddio vddio d2    sky130_fd_sc_hd__buf_2
+xbuffer_d3    in_d3    0 0 vddio vddio d3    sky130_fd_sc_hd__buf_2
+xbuffer_d4    in_d4    0 0 vddio vddio d4    sky130_fd_sc_hd__buf_2
+xbuffer_d5    in_d5    0 0 vddio vddio d5    sky130_fd_sc_hd__buf_2
+xbuffer_d6    in_d6    0 0 vddio vddio d6    sky130_fd_sc_hd__buf_2
+xbuffer_d7    in_d7    0 0 vddio vddio d7    sky130_fd_sc_hd__buf_2
+xbuffer_d8    in_d8    0 0 vddio vddio d8    sky130_fd_sc_hd__buf_2
+xbuffer_d9    in_d9    0 0 vddio vddio d9    sky130_fd_sc_hd__buf_2
+xbuffer_d10   in_d10   0 0 vddio vddio d10   sky130_fd_sc_hd__buf_2
+xbuffer_d11   in_d11   0 0 vddio vddio d11   sky130_fd_sc_hd__buf_2
+xbuffer_d12   in_d12   0 0 vddio vddio d12   sky130_fd_sc_hd__buf_2
+xbuffer_d13   in_d13   0 0 vddio vddio d13   sky130_fd_sc_hd__buf_2
+xbuffer_d14   in_d14   0 0 vddio vddio d14   sky130_fd_sc_hd__buf_2
+xbuffer_d15   in_d15   0 0 vddio vddio d15   sky130_fd_sc_hd__buf_2
+cload_d0      d0       0 10f
+cload_d1      d1       0 10f
+cload_d2      d2       0 10f
+cload_d3      d3       0 10f
+cload_d4      d4       0 10f
+cload_d5      d5       0 10f
+cload_d6      d6       0 10f
+cload_d7      d7       0 10f
+cload_d8      d8       0 10f
+cload_d9      d9       0 10f
+cload_d10     d10      0 10f
+cload_d11     d11      0 10f
+cload_d12     d12      0 10f
+cload_d13     d13      0 10f
+cload_d14     d14      0 10f
+cload_d15     d15      0 10f
+
+* ------------------------------------------------------------------
+* Controller in Icarus
+* ------------------------------------------------------------------
+* The bridges switch at vdd/2 and swing the full supply, because the
+* defaults assume 3.3 V and 1 ns. d_cosim takes the module's inputs and
+* then its outputs in declaration order, each vector from its top bit.
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model to_analog  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model ctrl_rtl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zapsram8_ctrl_cosim.vvp"] delay=10p
+
+abridge_in  [clk cen wen rst_n a3 a2 a1 a0 idle]
++           [clk_d cen_d wen_d rst_n_d a3_d a2_d a1_d a0_d idle_d] to_digital
+acontroller [clk_d cen_d wen_d rst_n_d a3_d a2_d a1_d a0_d idle_d]
++           [pre_n_d park_d rwl_en_d sae_d wwl_en_d wde_d addr3_d addr2_d addr1_d addr0_d
++            edge7_d edge6_d edge5_d edge4_d edge3_d edge2_d edge1_d edge0_d] ctrl_rtl
+abridge_out [pre_n_d park_d rwl_en_d sae_d wwl_en_d wde_d addr3_d addr2_d addr1_d addr0_d]
++           [pre_n_o park_o rwl_en_o sae_o wwl_en_o wde_o addr3_o addr2_o addr1_o addr0_o] to_analog
+abridge_cnt [edge7_d edge6_d edge5_d edge4_d edge3_d edge2_d edge1_d edge0_d]
++           [edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0] to_analog
+
+* clock edges the RTL counted, as one number
+bedges edges 0 v = (v(edge7) > vdd/2) * 128 + (v(edge6) > vdd/2) * 64 + (v(edge5) > vdd/2) * 32
++                + (v(edge4) > vdd/2) * 16 + (v(edge3) > vdd/2) * 8 + (v(edge2) > vdd/2) * 4
++                + (v(edge1) > vdd/2) * 2 + (v(edge0) > vdd/2)
+
+* Each bridged output enters the core through a kit buffer.
+xbuffer_pre_n  pre_n_o  0 0 vdd vdd pre_n  sky130_fd_sc_hd__buf_2
+xbuffer_park   park_o   0 0 vdd vdd park   sky130_fd_sc_hd__buf_2
+xbuffer_rwl_en rwl_en_o 0 0 vdd vdd rwl_en sky130_fd_sc_hd__buf_2
+xbuffer_sae    sae_o    0 0 vdd vdd sae    sky130_fd_sc_hd__buf_2
+xbuffer_wwl_en wwl_en_o 0 0 vdd vdd wwl_en sky130_fd_sc_hd__buf_2
+xbuffer_wde    wde_o    0 0 vdd vdd wde    sky130_fd_sc_hd__buf_2
+xbuffer_addr0  addr0_o  0 0 vdd vdd addr0  sky130_fd_sc_hd__buf_2
+xbuffer_addr1  addr1_o  0 0 vdd vdd addr1  sky130_fd_sc_hd__buf_2
+xbuffer_addr2  addr2_o  0 0 vdd vdd addr2  sky130_fd_sc_hd__buf_2
+xbuffer_addr3  addr3_o  0 0 vdd vdd addr3  sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------
+xcore pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
++ d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 idle vdd vdd vdd vdd vdd 0
++ zapsram8_core
+cload_q0  q0  0 10f
+cload_q1  q1  0 10f
+cload_q2  q2  0 10f
+cload_q3  q3  0 10f
+cload_q4  q4  0 10f
+cload_q5  q5  0 10f
+cload_q6  q6  0 10f
+cload_q7  q7  0 10f
+cload_q8  q8  0 10f
+cload_q9  q9  0 10f
+cload_q10 q10 0 10f
+cload_q11 q11 0 10f
+cload_q12 q12 0 10f
+cload_q13 q13 0 10f
+cload_q14 q14 0 10f
+cload_q15 q15 0 10f
+
+* ------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------
+.tran 0.05n {t_end}
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(edges)
+
+.control
+  run
+  set wr_singlescale
+  set wr_vecnames
+  wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(edges)
+.endc
