@@ -6,14 +6,16 @@ BUILD      := build
 SPICE      := $(BUILD)/spice
 XSCHEMRC   := xschem/xschemrc
 PYTHON     ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
+PATTERNS   := function_full function_corners read_access write_time rbl_droop read_energy standby_leakage
 
-.PHONY: all netlists clean
+.PHONY: all netlists generated controller cosim stimulus check signoff test function devices clean
 
-all: netlists
+all: netlists generated controller cosim stimulus
 
 # ------------------------------------------------------------------
 # Schematics to SPICE
@@ -21,10 +23,71 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
-$(SPICE)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
+$(SPICE)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) $(XSCHEMRC)
 	@mkdir -p $(SPICE) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(SPICE) $<
 	@test -s $@
+
+# ------------------------------------------------------------------
+# Typed-out netlists
+# ------------------------------------------------------------------
+# The committed array and core netlists are compared with these by the
+# sign-off's rebuilt check.
+generated: $(BUILD)/generated/zapsram8_array.spice
+
+$(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
+	$(PYTHON) scripts/gen_core.py $(BUILD)/generated
+
+# ------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------
+controller: $(SPICE)/zapsram8_ctrl.spice
+
+$(SPICE)/zapsram8_ctrl.spice: rtl/zapsram8_ctrl.sv syn/zapsram8_ctrl.tcl syn/netlist_to_spice.py
+	@mkdir -p $(BUILD)/syn $(SPICE)
+	yosys -q -l $(BUILD)/syn/zapsram8_ctrl.log -c syn/zapsram8_ctrl.tcl
+	$(PYTHON) syn/netlist_to_spice.py $(BUILD)/syn/zapsram8_ctrl.json $@
+
+cosim: $(BUILD)/cosim/zapsram8_ctrl_cosim.vvp
+
+$(BUILD)/cosim/zapsram8_ctrl_cosim.vvp: rtl/zapsram8_ctrl.sv rtl/zapsram8_ctrl_cosim.sv
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -s zapsram8_ctrl_cosim -o $@ $^
+
+# ------------------------------------------------------------------
+# Bench stimulus
+# ------------------------------------------------------------------
+stimulus: $(addprefix $(BUILD)/stimulus/,$(addsuffix .spice,$(PATTERNS)))
+
+$(BUILD)/stimulus/%.spice: scripts/patterns.py
+	$(PYTHON) scripts/patterns.py $(BUILD)/stimulus $*
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+check:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole; the last line of each is its verdict.
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "=== signoff/pending"; cat signoff/pending; exit $$status
+
+test: all check signoff
+
+# ------------------------------------------------------------------
+# Design runs
+# ------------------------------------------------------------------
+# The whole 256-bit pattern at the typical corner.
+function: all
+	signoff sim signoff/zapsram8.toml function_full --corner tt
+
+# Each device's off current at ff and on current at ss.
+devices:
+	cd benches/design && ngspice -b devices_off.sp | grep '^i_off' && ngspice -b devices_on.sp | grep '^i_on'
 
 clean:
 	rm -rf $(BUILD)
