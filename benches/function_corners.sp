@@ -127,7 +127,7 @@ cload_q15 q15 0 10f
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
-.tran 0.05n {t_end}
+.tran 0.1n {t_end} uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(edges)
 
 .control

@@ -19,7 +19,7 @@ vddio vddio 0 {vdd}
 * The sense instant is the fall of sae through 50% at the output
 * latches. The droop rate sets the longest clock high phase that keeps
 * the droop within 30% of VDD.
-.tran 0.02n {t_end}
+.tran 0.05n {t_end} uic
 .meas tran t_sense     when v(xmacro.xcore.sae_i)={vdd/2} fall=1 td={t_read}
 .meas tran v_start     find v(xmacro.xcore.rbl15) at={t_read}
 .meas tran v_sense     find v(xmacro.xcore.rbl15) when v(xmacro.xcore.sae_i)={vdd/2} fall=1 td={t_read}

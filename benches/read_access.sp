@@ -16,7 +16,7 @@ vddio vddio 0 {vdd}
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
-.tran 0.02n {t_end}
+.tran 0.05n {t_end} uic
 .save v(clk) v(q15) v(xmacro.rwl_en) v(xmacro.xcore.rwl15) v(xmacro.xcore.rbl15) v(xmacro.xcore.sae_i)
 
 .control

@@ -20,7 +20,7 @@ vddio vddio 0 {vdd}
 * ------------------------------------------------------------------
 * Energy runs from the read's rising edge to the next one, so it
 * includes the precharge that restores the bitlines.
-.tran 0.02n {t_end}
+.tran 0.05n {t_end} uic
 .meas tran charge    integ i(vdd) from={t_read} to={t_read + 10n}
 .meas tran q_word    find v(q0) at={t_read + 9.5n}
 .meas tran e_read_pj param='-charge * vdd * 1e12'

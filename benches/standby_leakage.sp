@@ -31,4 +31,4 @@ cload_zero     zero     0 10f
 * ------------------------------------------------------------------
 * Idle current comes from a transient, since a failed operating point
 * falls back to one silently and can leave latches unsettled.
-.tran 10n {t_end}
+.tran 10n {t_end} uic

@@ -17,7 +17,7 @@ vddio vddio 0 {vdd}
 * Measures
 * ------------------------------------------------------------------
 * Each write runs from WWL at 50% to the crossing of Q and QB.
-.tran 0.02n {t_end}
+.tran 0.05n {t_end} uic
 .meas tran wwl_0    when v(xmacro.xcore.wwl15)={vdd/2} rise=1 td={t_write_0}
 .meas tran flip_0   when v(xmacro.xcore.xarray.q15_15)=v(xmacro.xcore.xarray.qb15_15) cross=1 td={t_write_0}
 .meas tran wwl_1    when v(xmacro.xcore.wwl15)={vdd/2} rise=1 td={t_write_1}
