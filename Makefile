@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
-PATTERNS   := function_full function_corners read_access write_time rbl_droop read_energy standby_leakage
+PATTERNS   := function_full function_corners read_access write_time rbl_droop read_energy standby_leakage idle_current
 
 .PHONY: all netlists generated controller cosim stimulus check signoff test function devices clean
 
@@ -85,9 +85,12 @@ test: all check signoff
 function: all
 	signoff sim signoff/zapsram8.toml function_full --corner tt
 
-# Each device's off current at ff and on current at ss.
-devices:
-	cd benches/design && ngspice -b devices_off.sp | grep '^i_off' && ngspice -b devices_on.sp | grep '^i_on'
+# Each device's off current at ff and on current at ss, and one bitcell's
+# standby current at ff with either value stored.
+devices: netlists
+	cd benches/design && ngspice -b devices_off.sp | grep '^i_off'
+	cd benches/design && ngspice -b devices_on.sp | grep '^i_on'
+	cd benches/design && ngspice -b cell_leakage.sp | grep '^i_cell'
 
 clean:
 	rm -rf $(BUILD)

@@ -235,69 +235,77 @@ def write(pattern, folder):
 # ------------------------------------------------------------------
 # Standby
 # ------------------------------------------------------------------
-STANDBY_CASES = {"zero": {}, "one": {row: ONES for row in range(ROWS)},
-                 "checker": {row: checkerboard(row) for row in range(ROWS)}}
+# The bench reruns one macro for each data pattern, chosen by the
+# parameter pattern, because every transistor of the kit's models takes
+# about 0.8 MB and four macros at once outgrow a worker's memory.
+STANDBY_PATTERNS = {0: ("zero", {}), 1: ("one", {row: ONES for row in range(ROWS)}),
+                    2: ("checker", {row: checkerboard(row) for row in range(ROWS)})}
 BLOCKS = ["ctrl", "cell", "pre", "row", "col", "core_ctrl"]
 STOP_NS = 1000.0
 WINDOW_NS = 100.0
 
 
-def standby(folder):
-    """Three macros in standby, one for each data pattern, and a fourth
-    left idle with CEN low, each block on a supply source of its own.
-    The clock stays low for the first microsecond and high for the next."""
+def standby_state_lines(array):
+    """Initial conditions that follow the parameter pattern."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            bits = {number: (state.get(row, 0) >> column) & 1 for number, (_, state) in STANDBY_PATTERNS.items()}
+            ones = [number for number, bit in bits.items() if bit]
+            test = " || ".join(f"pattern == {number}" for number in ones) or "0"
+            lines.append(f".ic v({array}.q{row}_{column})={{vdd * ({test} ? 1 : 0)}} "
+                         f"v({array}.qb{row}_{column})={{vdd * ({test} ? 0 : 1)}}")
+    return lines
+
+
+def standby(folder, name="standby_leakage", cen_low=False):
+    """One macro held deselected, or idle with CEN low, each block on a
+    supply source of its own. The clock stays low for the first
+    microsecond and high for the next."""
     rule = "* " + "-" * 66
-    lines = [rule, "* standby_leakage.spice: macros in standby for the leakage bench", rule,
+    lines = [rule, f"* {name}.spice: macro held for the {name} bench", rule,
              "* Written by scripts/patterns.py; edit the script, not this file.", "",
              f".param t_end = {2 * STOP_NS:g}n", "", "* inputs"]
-    clock, reset, low = Wave(0), Wave(0), Wave(0)
+    clock, reset, low, chip = Wave(0), Wave(0), Wave(0), Wave(0 if cen_low else 1)
     clock.set(STOP_NS, 1)
     reset.set(RESET_NS, 1)
-    chip = Wave(1)
-    lines += [clock.spice("clk"), reset.spice("rst_n"), chip.spice("cen"), low.spice("cen_idle"),
-              chip.spice("wen"), low.spice("zero")]
+    lines += [clock.spice("clk"), reset.spice("rst_n"), chip.spice("cen"), Wave(1).spice("wen"), low.spice("zero")]
 
-    cases = dict(STANDBY_CASES, idle=STANDBY_CASES["checker"])
-    for case, state in cases.items():
-        cen = "cen_idle" if case == "idle" else "cen"
-        control = [f"{name}_{case}" for name in ("idle", "pre_n", "park", "rwl_en", "sae", "wwl_en", "wde")]
-        address = [f"addr{bit}_{case}" for bit in range(4)]
-        lines += ["", f"* {case}"]
-        lines += [f"{'v' + block + '_' + case:<20} {'vdd_' + block + '_' + case:<22} 0 {{vdd}}" for block in BLOCKS]
-        lines.append(f"xctrl_{case} clk {cen} wen rst_n zero zero zero zero " + " ".join(control + address)
-                     + f" vdd_ctrl_{case} 0 zapsram8_ctrl")
-        core = control[1:] + address + ["zero"] * COLUMNS + [f"q{bit}_{case}" for bit in range(COLUMNS)]
-        core += [control[0]] + [f"vdd_{block}_{case}" for block in BLOCKS[1:3] + BLOCKS[3:]] + ["0"]
-        lines.append(f"xcore_{case} " + " ".join(core) + " zapsram8_core")
-        lines += [f"cload_q{bit}_{case} q{bit}_{case} 0 10f" for bit in range(COLUMNS)]
-        lines += state_lines(state, f"xcore_{case}.xarray")
+    control = ["idle", "pre_n", "park", "rwl_en", "sae", "wwl_en", "wde"]
+    address = [f"addr{bit}" for bit in range(4)]
+    lines += ["", "* supplies, one for each block"]
+    lines += [f"{'v' + block:<12} {'vdd_' + block:<14} 0 {{vdd}}" for block in BLOCKS]
+    lines += ["", "* macro"]
+    lines.append("xctrl clk cen wen rst_n zero zero zero zero " + " ".join(control + address) + " vdd_ctrl 0 zapsram8_ctrl")
+    core = control[1:] + address + ["zero"] * COLUMNS + [f"q{bit}" for bit in range(COLUMNS)]
+    core += [control[0]] + [f"vdd_{block}" for block in BLOCKS[1:]] + ["0"]
+    lines.append("xcore " + " ".join(core) + " zapsram8_core")
+    lines += [f"cload_q{bit:<3} q{bit:<3} 0 10f" for bit in range(COLUMNS)]
+    lines += ["", "* initial cell states"] + standby_state_lines("xcore.xarray")
 
     lines += ["", "* measures"]
     for stop, end in (("low", STOP_NS), ("high", 2 * STOP_NS)):
-        for case in cases:
-            for block in BLOCKS:
-                lines.append(f".meas tran i_{block}_{case}_{stop}_na avg par('-i(v{block}_{case}) * 1e9') "
-                             f"from={end - WINDOW_NS:g}n to={end:g}n")
-            total = " + ".join(f"i_{block}_{case}_{stop}_na" for block in BLOCKS)
-            lines.append(f".meas tran i_{case}_{stop}_ua param='({total}) * 1e-3'")
-    worst = [f"i_{case}_{stop}_ua" for case in STANDBY_CASES for stop in ("low", "high")]
-    expression = worst[0]
-    for name in worst[1:]:
-        expression = f"max({expression}, {name})"
-    lines.append(f".meas tran i_leak_ua param='{expression}'")
-    lines.append(f".meas tran i_idle_ua param='max(i_idle_low_ua, i_idle_high_ua)'")
+        for block in BLOCKS:
+            lines.append(f".meas tran i_{block}_{stop}_na avg par('-i(v{block}) * 1e9') "
+                         f"from={end - WINDOW_NS:g}n to={end:g}n")
+        total = " + ".join(f"i_{block}_{stop}_na" for block in BLOCKS)
+        lines.append(f".meas tran i_{stop}_ua param='({total}) * 1e-3'")
+    figure = "i_idle_ua" if cen_low else "i_leak_ua"
+    lines.append(f".meas tran {figure} param='max(i_low_ua, i_high_ua)'")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "standby_leakage.spice").write_text("\n".join(lines) + "\n")
+    (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path)
-    parser.add_argument("names", nargs="*", default=sorted(PATTERNS) + ["standby_leakage"])
+    parser.add_argument("names", nargs="*", default=sorted(PATTERNS) + ["standby_leakage", "idle_current"])
     arguments = parser.parse_args(argv)
     for name in arguments.names:
         if name == "standby_leakage":
             standby(arguments.folder)
+        elif name == "idle_current":
+            standby(arguments.folder, name, cen_low=True)
         else:
             write(PATTERNS[name](), arguments.folder)
     return 0

@@ -1,0 +1,102 @@
+.. ------------------------------------------------------------------
+.. design_notes.rst: design failures met, with cause and fix
+.. ------------------------------------------------------------------
+
+zapsram8 design notes
+=====================
+
+1. Circuits
+-----------
+
+1.1 Sense trip point out of its window
+   With hvt or standard-threshold pull-ups the skewed inverter's trip point
+   left 0.45 to 0.6 of VDD at sf or fs, because the trip point follows the
+   corner's n/p threshold skew. A long-channel pfet_01v8_lvt 0.42/0.35 pull-up
+   against an nfet_01v8 0.8/0.5 keeps it between 0.47 and 0.57 of VDD. The
+   pull-up is on in standby, where RBL is parked, so its low threshold costs
+   no standby current.
+
+1.2 Sense clock to Q too slow
+   The first output register took 0.54 and 0.69 ns from the fall of SAE to Q
+   at ss, because a minimum SAE inverter drove about 3 um of gates and the
+   slave had an extra inverter before Q. The slave now drives the Q buffer
+   from its clocked node, and the SAE inverter, slave input and Q buffer
+   were widened, giving 0.39 and 0.33 ns.
+
+1.3 Output register open on the rising edge of SAE
+   Feeding the slave from the master's output removed the clock-overlap
+   immunity of the clocked-inverter pair. The master now opens on a second
+   local SAE inverter, after the slave has closed.
+
+1.4 Write driver too slow
+   WBL reached 90% of VDD 0.62 ns after WDE at ss, later than the wordline.
+   A 3 um hvt driver pull-up and 1.26 um NAND gates bring it to 0.39 ns.
+
+1.5 Precharge and park overlapped at ff
+   The first break-before-make in core_ctrl let PARK_I rise 1.8 ps before
+   PRE_N_I had reached 90% of VDD at ff, and PRE_N_I took 1.18 ns to fall
+   from standby at ss. A 0.5 um long PRE_N_I input in the park NAND raises
+   its trip point, and wider NOR pull-ups and final inverters speed the
+   precharge path. The gaps are now positive at all five corners and the
+   fall from standby takes 0.61 ns at ss.
+
+1.6 IDLE rose late
+   IDLE rose 1.09 ns after SAE at ss through three 0.84 um hvt pull-ups in
+   series in its NOR3. Widening them to 3 um brought this to 0.82 ns, and a
+   1.5 um pull-down on the replica WWL input keeps IDLE low until the replica
+   wordline is below 10% of VDD.
+
+1.7 Write wordline fell slowly
+   With a 1.5 um pull-down WWL took 0.6 ns to fall below 10% at ss, which
+   delays IDLE and the release of the write bitlines. A 2.5 um pull-down
+   brings it to 0.49 ns.
+
+2. Controller
+-------------
+
+2.1 Latch resets lost in elaboration
+   read_slang turned the reset latches into plain latches with the reset
+   folded into enable and data, which races when reset is released. The
+   synthesis script now uses read_slang as a language check only and lets
+   Yosys's own SystemVerilog frontend elaborate, which keeps the resets, so
+   the latches map onto sky130_fd_sc_hd__dlrtp_1.
+
+2.2 Two ports on one net
+   rwl_en and sae are the same function and came out on one net, which a
+   SPICE subcircuit can't carry as two ports. sae now gets a buf_1 of its
+   own, and the netlist converter refuses two ports on one net.
+
+2.3 Reset in a write released the bitlines early
+   With WDE derived from the decoded write request, RST_N in a write's high
+   phase dropped WDE at once while the wordline was still high, breaking the
+   ordering that holds the bitlines until every write wordline has fallen.
+   WDE now follows the latched WEN, which reset moves only while IDLE is
+   high.
+
+3. Simulation and measurement
+-----------------------------
+
+3.1 Operating point of the whole macro took minutes
+   With 512 initial conditions on the cells the operating point of the
+   macro took about 200 s with ngspice's default Sparse solver, longer than
+   the 110 ns transient after it. The macro benches now start with ``uic``
+   from the cells' initial conditions and let the rest of the circuit
+   settle during the reset cycle, and the configuration selects KLU, which
+   halved the transient time.
+
+3.2 A monostable cell got a positive hold margin
+   The rotated-curve method takes the largest diagonal gap on either side
+   of the curves' crossing, which for a cell with one stable state still
+   gives two positive gaps. The margin script first checks that the loop
+   has a regenerative crossing and gives zero otherwise.
+
+3.3 Ringing supply current in block decks
+   With trapezoidal integration the supply current of the row blocks swung
+   by 29 uA from point to point, so a standby average meant nothing. The
+   block decks use Gear integration.
+
+3.4 Measures that ngspice dropped
+   A deck with both .dc and .tran printed only one analysis's netlist
+   measures, and vectors of an op vanished after the next analysis. The
+   sense check keeps its measures in a control block and its supply in a
+   variable.
