@@ -69,10 +69,14 @@ check:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole; the last line of each is its verdict.
+# Each macro simulation holds about 2.5 GB, because the kit's models take
+# about 0.8 MB a transistor, so the workers are capped at seven.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 7 ? n : 7 )))
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; exit $$status
 
