@@ -100,3 +100,17 @@ zapsram8 design notes
    measures, and vectors of an op vanished after the next analysis. The
    sense check keeps its measures in a control block and its supply in a
    variable.
+
+3.5 Droop read as negative
+   The first droop measure compared the bitline with VDD, but the rise of
+   the precharge gate couples RBL about 75 mV above VDD at ff, so the droop
+   came out as -2.4% and a lone maximum met only by a negative figure is
+   no pass. Droop now runs from the bitline's highest level after precharge
+   ends to its level at the sense instant.
+
+3.6 Standby bench ran out of memory
+   The kit's models take about 0.8 MB for every transistor, so one macro
+   needs about 2.5 GB in ngspice, and a first standby bench with four
+   macros side by side was killed at 6.6 GB while other benches ran. The
+   bench now reruns one macro for each data pattern through alterparam, and
+   sign-off runs at most seven simulations at once.

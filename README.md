@@ -35,28 +35,60 @@ simulated as kit-cell transistors.
 
 ## 1. Results
 
-The figures below come from `signoff sim signoff/zapsram8.toml BENCH --corner
-CORNER` runs of this revision, one bench at one corner, on the schematics
-with estimated wire loads. None comes from an extracted layout yet, because
-the array is not drawn. CI's `signoff run` repeats every row at every corner
-the limits name.
+The figures below come from the `signoff run signoff/zapsram8.toml` that
+`make test` ran on a fresh clone of main on 2026-12-24, which ended in
+SIGNOFF OPEN with every measured row met. Every figure is from the
+schematics with estimated wire loads. None comes from an extracted layout
+yet, because the array is not drawn, so the rows that the specification
+sets on the extracted array are still open in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Source |
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| function_full (bits) | at least 512 | 512 | | | | |
+| function_low_vdd, 1.35 V (bits, stretch) | at least 512 | 512 | | | | |
+| function_corners (bits, RTL controller in Icarus) | at least 32 | 32 | 32 | 32 | 32 | 32 |
+| read_access (ns) | at most 8 | 4.64 | 5.21 | 4.53 | 5.10 | 4.86 |
+| write_time (ns) | at most 4 | 0.21 | 0.36 | 0.12 | 0.20 | 0.28 |
+| rbl_droop (%) | at most 30 | | | 1.45 | | |
+| standby_leakage (uA, stretch 0.5) | at most 1.5 | | | 0.026 | | |
+| read_energy (pJ) | at most 6 | 3.75 | | | | |
+
+The hold margin rows run 40 fixed-seed mismatch samples of the bitcell at
+1.5 V. Mean less four sigma is the specification's figure, and the table
+gives it with its parts.
+
+| Corner | Temperature | Mean (mV) | Sigma (mV) | Mean less four sigma (mV), at least 150 |
 |---|---|---|---|---|
-| function_full | 512 bits | 512 bits | tt | schematic |
-| function_low_vdd (stretch) | 512 bits | 512 bits | tt, 1.35 V | schematic |
-| function_corners | 32 bits | 32 bits | tt, ss, fs | schematic, RTL controller in Icarus |
-| read_access | 8 ns | 4.64 ns, 5.21 ns | tt, ss | schematic |
-| write_time | 4 ns | 0.21 ns, 0.20 ns | tt, sf | schematic |
-| hold margin, mean less four sigma | 150 mV | 351 mV, 365 mV | sf at -40 C, sf at 85 C | schematic, 40 samples |
-| rbl_droop | 30% | 1.45% | ff | schematic |
-| standby_leakage | 1.5 uA (stretch 0.5 uA) | 0.026 uA | ff | schematic |
-| read_energy | 6 pJ | 3.75 pJ | tt | schematic |
-| model_read_access | 15% | not built | | |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup_slack, ctrl_hold_slack | | not built | | |
+| sf | -40 C | 473.3 | 30.6 | 350.8 |
+| sf | 85 C | 498.3 | 33.4 | 364.8 |
+| fs | -40 C | 662.2 | 23.2 | 569.6 |
+| fs | 85 C | 632.3 | 17.6 | 562.0 |
 
-Every row that is not met or not built yet stands in `signoff/pending`
-with its reason, and CI prints that list.
+The model row and the controller's bench, reset test and flow rows are not
+built yet and stand in `signoff/pending` with the other open parts. CI
+prints that list.
+
+Standby leakage splits over the blocks as below, from the same run, with
+all zeros stored and the clock stopped low. The three data patterns differ
+by less than 0.01%.
+
+| Block | Standby current at ff, 1.98 V, 85 C (nA) |
+|---|---|
+| Bitcell array | 9.7 |
+| Precharge row | 0.5 |
+| Decoder and wordline drivers | 3.3 |
+| Sense stages and write drivers | 8.6 |
+| core_ctrl | 1.3 |
+| Controller | 2.1 |
+
+A clock stopped with CEN low is an idle state, not standby. The design run
+`signoff sim signoff/zapsram8.toml idle_current --corner ff` gave 5.95 uA
+there with a checkerboard stored, of which 5.92 uA is the sense stages'
+low-threshold pull-ups, which are off while the read bitlines are
+precharged. The rbl_droop run saw 29 mV of droop in the 4.4 ns from the
+rising edge to the sense instant at ff. Taken as a constant rate of
+6.5 mV/ns, which treats the whole drop as leakage, it allows a clock high
+phase of up to 92 ns within the 30% limit.
 
 ## 2. Commands
 
