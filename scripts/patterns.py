@@ -290,6 +290,9 @@ def standby(folder, name="standby_leakage", cen_low=False):
                          f"from={end - WINDOW_NS:g}n to={end:g}n")
         total = " + ".join(f"i_{block}_{stop}_na" for block in BLOCKS)
         lines.append(f".meas tran i_{stop}_ua param='({total}) * 1e-3'")
+    # Two cells of row 0 show which pattern the run held, and that it held.
+    for column in (0, 1):
+        lines.append(f".meas tran q0_{column}_held find v(xcore.xarray.q0_{column}) at={2 * STOP_NS - 10:g}n")
     figure = "i_idle_ua" if cen_low else "i_leak_ua"
     lines.append(f".meas tran {figure} param='max(i_low_ua, i_high_ua)'")
     folder.mkdir(parents=True, exist_ok=True)

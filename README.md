@@ -90,7 +90,28 @@ rising edge to the sense instant at ff. Taken as a constant rate of
 6.5 mV/ns, which treats the whole drop as leakage, it allows a clock high
 phase of up to 92 ns within the 30% limit.
 
-## 2. Commands
+## 2. Blocks
+
+Each block is one schematic, with the reasons for its sizes written beside
+its devices. The table below lists the device choices that set the figures
+above. The device deck of `make devices` gave the off currents behind them.
+
+| Block | Devices that matter |
+|---|---|
+| bitcell | Pull-ups pfet_01v8 0.42/0.35, which leak 7 pA at ff where a 0.42/0.15 leaks 3.7 nA. Pull-downs and write pair nfet_01v8 0.42/0.15. Read buffer two nfet_01v8_lvt 0.42/0.15, 124 uA each at ss |
+| precharge | pfet_01v8_hvt 1.5/0.15 precharge, nfet_01v8 0.42/0.15 park |
+| decoder | Two 2-to-4 predecoders of NAND2 and 16 NOR2 final gates, all pull-ups pfet_01v8_hvt |
+| wl_driver | NAND2 and inverter for each wordline. RWL driver pfet_01v8_hvt 4 um over nfet_01v8 1.5 um, WWL driver 6 um over 2.5 um |
+| sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5, trip point 0.47 to 0.57 of VDD. Master-slave register of clocked inverters that samples at the fall of SAE, Q buffer 2 um over 1 um |
+| write_driver | Clocked-inverter D latch closed while WDE is high, NAND2 gates and drivers pfet_01v8_hvt 3 um over nfet_01v8 1 um |
+| core_ctrl | Two-inverter buffers, break-before-make between precharge and park, replica read and write wordlines loaded with 16 and 32 cell gates, IDLE from a NOR3 of the replicas and SAE |
+| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtp_1 latches, 11 gates and a buffer, 178 um2 |
+
+Every peripheral PMOS that is off in standby is pfet_01v8_hvt. The sense
+stage's pfet_01v8_lvt pull-up is on in standby, where the read bitline is
+parked at VSS.
+
+## 3. Commands
 
 The main job writes a checkerboard and its inverse through all 256 bits at
 the typical corner and reads both back, printing bits_correct:
@@ -106,7 +127,7 @@ signoff/:
 `make devices` prints each device's off current at ff and on current at ss,
 and one bitcell's standby current with either value stored.
 
-## 3. Tools
+## 4. Tools
 
 The project needs `signoff`, the project's sign-off command, on PATH. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -116,7 +137,7 @@ and the sky130A kit under PDK_ROOT. Python 3 with NumPy and pytest runs the
 scripts and their tests. `.ci/run` installs the Python packages and fails if
 a tool is missing.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
