@@ -125,7 +125,7 @@ def write_time():
 
 def rbl_droop():
     """Row 15 holds zeros, so its read leaves RBL high, while the fifteen
-    rows above hold ones and leak through their read buffers."""
+    other rows hold ones and leak through their read buffers."""
     top = ROWS - 1
     cycles = [Cycle("idle"), Cycle("read", top, expect=0x0000, label="read"), Cycle("idle")]
     return Pattern("rbl_droop", cycles, state={row: ONES for row in range(top)})
@@ -210,9 +210,8 @@ def state_lines(state, array):
         word = state.get(row, 0)
         for column in range(COLUMNS):
             bit = (word >> column) & 1
-            cell = array
-            lines.append(f".ic v({cell}.q{row}_{column})={'{vdd}' if bit else '0'} "
-                         f"v({cell}.qb{row}_{column})={'0' if bit else '{vdd}'}")
+            lines.append(f".ic v({array}.q{row}_{column})={'{vdd}' if bit else '0'} "
+                         f"v({array}.qb{row}_{column})={'0' if bit else '{vdd}'}")
     return lines
 
 
