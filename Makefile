@@ -13,7 +13,7 @@ BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
 PATTERNS   := function_full function_corners read_access write_time rbl_droop read_energy standby_leakage idle_current
 
-.PHONY: all netlists generated controller cosim stimulus check signoff test function devices clean
+.PHONY: all netlists generated controller cosim stimulus check signoff test function devices blocks clean
 
 all: netlists generated controller cosim stimulus
 
@@ -95,6 +95,13 @@ devices: netlists
 	cd benches/design && ngspice -b devices_off.sp | grep '^i_off'
 	cd benches/design && ngspice -b devices_on.sp | grep '^i_on'
 	cd benches/design && ngspice -b cell_leakage.sp | grep '^i_cell'
+
+# Each block check at the corner written in its deck, logs in build/blocks.
+blocks: netlists controller cosim
+	@mkdir -p $(BUILD)/blocks
+	cd benches/blocks && for deck in *.sp; do \
+	  echo "=== $$deck"; ngspice -b $$deck > ../../$(BUILD)/blocks/$${deck%.sp}.log 2>&1 || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
