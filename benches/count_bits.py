@@ -22,18 +22,11 @@ WIDTH = 16
 MARGIN = 0.2
 
 
-ScoreError = WaveError
-
-
-def sample(waves, name, time_s):
-    return level_at(waves, name, time_s)
-
-
 def bit_errors(waves, word, time_s, vdd):
     """How many of the 16 Q bits are not at the rail that word gives."""
     errors = 0
     for bit in range(WIDTH):
-        level = sample(waves, f"q{bit}", time_s)
+        level = level_at(waves, f"q{bit}", time_s)
         want = (word >> bit) & 1
         errors += not (level > (1 - MARGIN) * vdd if want else level < MARGIN * vdd)
     return errors
@@ -42,7 +35,7 @@ def bit_errors(waves, word, time_s, vdd):
 def score(waves, pattern, vdd):
     """(bits_correct or None, {gate: errors}, edges seen or None)."""
     if wave(waves, "time")[-1] < max(check["time_ns"] for check in pattern["checks"]) * 1e-9:
-        raise ScoreError("the run ended before the last check")
+        raise WaveError("the run ended before the last check")
     correct, gates = 0, {}
     for check in pattern["checks"]:
         errors = bit_errors(waves, check["word"], check["time_ns"] * 1e-9, vdd)
@@ -68,15 +61,15 @@ def main(argv):
     pattern_path = arguments.pattern or Path("build/stimulus") / f"{arguments.bench}.json"
     try:
         if arguments.vdd is None:
-            raise ScoreError("no supply voltage: give --vdd or SIGNOFF_VDD")
+            raise WaveError("no supply voltage: give --vdd or SIGNOFF_VDD")
         if not pattern_path.is_file():
-            raise ScoreError(f"{pattern_path} is missing")
+            raise WaveError(f"{pattern_path} is missing")
         try:
             pattern = json.loads(pattern_path.read_text())
         except json.JSONDecodeError as error:
-            raise ScoreError(f"{pattern_path}: {error}") from None
+            raise WaveError(f"{pattern_path}: {error}") from None
         correct, gates, edges = score(read_waves(arguments.waves), pattern, float(arguments.vdd))
-    except ScoreError as error:
+    except WaveError as error:
         print(f"count_bits.py: {error}", file=sys.stderr)
         return 1
     for name, errors in gates.items():

@@ -15,8 +15,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from waves import WaveError, crossing, level_at, read_waves, wave
 
 PERIOD_S = 10e-9

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import count_bits
+from waves import WaveError
 
 VDD = 1.8
 
@@ -132,12 +133,12 @@ def test_missing_supply_fails(tmp_path, monkeypatch):
 
 def test_run_that_stopped_early_fails():
     waves = waves_for([0x5555], [5])
-    with pytest.raises(count_bits.ScoreError):
+    with pytest.raises(WaveError):
         count_bits.score(waves, pattern([check(500, 0x5555)]), VDD)
 
 
 def test_missing_output_bit_fails():
     waves = waves_for([0x5555], [5])
     del waves["q15"]
-    with pytest.raises(count_bits.ScoreError):
+    with pytest.raises(WaveError):
         count_bits.score(waves, pattern([check(10, 0x5555)]), VDD)
