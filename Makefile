@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
-PATTERNS   := function_full function_corners read_access write_time rbl_droop read_energy standby_leakage idle_current
+PATTERNS   := function_full function_corners read_access read_access_long write_time rbl_droop read_energy interlocks standby_leakage
 
 .PHONY: all netlists generated controller cosim stimulus check signoff test function devices blocks clean
 

@@ -5,9 +5,10 @@
 
 A bit counts as read when Q lies within 20% of VDD of the expected
 rail. Checks named count add to bits_correct; any other check is a gate,
-and bits_correct is printed only when every gate reads back whole and,
-where the run saw the controller's clock-edge count, that count equals
-the edges the bench drove.
+and bits_correct is printed only when every gate reads back whole, the
+precharge line never falls through half VDD in a deselected cycle's
+window and, where the run saw the controller's clock-edge count, that
+count equals the edges the bench drove.
 """
 
 import argparse
@@ -16,10 +17,11 @@ import os
 import sys
 from pathlib import Path
 
-from waves import WaveError, level_at, read_waves, wave
+from waves import WaveError, falls_between, level_at, read_waves, wave
 
 WIDTH = 16
 MARGIN = 0.2
+PRECHARGE = "pre_n_i"
 
 
 def bit_errors(waves, word, time_s, vdd):
@@ -43,6 +45,13 @@ def score(waves, pattern, vdd):
             correct += WIDTH - errors
         else:
             gates[check["check"]] = gates.get(check["check"], 0) + errors
+    windows = pattern.get("deselected_windows", [])
+    if windows:
+        names = [name for name in waves if name.endswith(PRECHARGE)]
+        if len(names) != 1:
+            raise WaveError(f"the waveforms need one {PRECHARGE} column to check the deselected cycles")
+        gates["precharge_in_deselect"] = sum(falls_between(waves, names[0], vdd / 2, start * 1e-9, end * 1e-9)
+                                             for start, end in windows)
     edges = None
     if "edges" in waves:
         edges = int(round(waves["edges"][-1]))

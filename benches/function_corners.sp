@@ -28,9 +28,9 @@ vddio vddio 0 {vdd}
 .model to_analog  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model ctrl_rtl   d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zapsram8_ctrl_cosim.vvp"] delay=10p
 
-abridge_in  [clk cen wen rst_n a3 a2 a1 a0 idle]
-+           [clk_d cen_d wen_d rst_n_d a3_d a2_d a1_d a0_d idle_d] to_digital
-acontroller [clk_d cen_d wen_d rst_n_d a3_d a2_d a1_d a0_d idle_d]
+abridge_in  [clk cen wen rst_n a3 a2 a1 a0 done idle]
++           [clk_d cen_d wen_d rst_n_d a3_d a2_d a1_d a0_d done_d idle_d] to_digital
+acontroller [clk_d cen_d wen_d rst_n_d a3_d a2_d a1_d a0_d done_d idle_d]
 +           [pre_n_d park_d rwl_en_d sae_d wwl_en_d wde_d addr3_d addr2_d addr1_d addr0_d
 +            edge7_d edge6_d edge5_d edge4_d edge3_d edge2_d edge1_d edge0_d] ctrl_rtl
 abridge_out [pre_n_d park_d rwl_en_d sae_d wwl_en_d wde_d addr3_d addr2_d addr1_d addr0_d]
@@ -59,7 +59,7 @@ xbuffer_addr3  addr3_o  0 0 vdd vdd addr3  sky130_fd_sc_hd__buf_2
 * Core
 * ------------------------------------------------------------------
 xcore pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
-+ d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 idle vdd vdd vdd vdd vdd 0
++ d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done idle vdd vdd vdd vdd vdd 0
 + zapsram8_core
 
 * ------------------------------------------------------------------
@@ -67,10 +67,12 @@ xcore pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5
 * ------------------------------------------------------------------
 .tran 0.1n {t_end} uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(edges)
++ v(xcore.pre_n_i)
 
 .control
   run
   set wr_singlescale
   set wr_vecnames
   wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(edges)
++ v(xcore.pre_n_i)
 .endc

@@ -17,8 +17,7 @@ from pathlib import Path
 
 from waves import WaveError, crossing, level_at, read_waves, wave
 
-PERIOD_S = 10e-9
-SETTLED_S = 9.5e-9
+SETTLE_S = 0.5e-9
 CLOCK  = "clk"
 OUTPUT = "q15"
 STAGES = [("controller", "xmacro.rwl_en"), ("wordline", "xmacro.xcore.rwl15"), ("bitline", "xmacro.xcore.rbl15")]
@@ -29,18 +28,20 @@ def clock_edge(waves, label_s, vdd):
     return crossing(waves, CLOCK, vdd / 2, label_s - 1e-9, rising=True)
 
 
-def access(waves, labels, vdd):
-    """{figure: value in ns}, or WaveError where a level check fails."""
+def access(waves, labels, vdd, period_s):
+    """{figure: value in ns}, or WaveError where a level check fails.
+    Levels are checked just before the next rising edge."""
+    settled_s = period_s - SETTLE_S
     rise_edge = clock_edge(waves, labels["read_1_after_0"] * 1e-9, vdd)
     fall_edge = clock_edge(waves, labels["read_0_after_1"] * 1e-9, vdd)
     steady_edge = clock_edge(waves, labels["read_1_after_1"] * 1e-9, vdd)
 
-    if level_at(waves, OUTPUT, rise_edge + SETTLED_S) <= 0.9 * vdd:
+    if level_at(waves, OUTPUT, rise_edge + settled_s) <= 0.9 * vdd:
         raise WaveError("Q does not end above 90% of VDD after the read of 1")
-    if level_at(waves, OUTPUT, fall_edge + SETTLED_S) >= 0.1 * vdd:
+    if level_at(waves, OUTPUT, fall_edge + settled_s) >= 0.1 * vdd:
         raise WaveError("Q does not end below 10% of VDD after the read of 0")
     time, output = wave(waves, "time"), wave(waves, OUTPUT)
-    window = (time >= steady_edge) & (time <= steady_edge + PERIOD_S)
+    window = (time >= steady_edge) & (time <= steady_edge + period_s)
     if not window.any() or output[window].min() <= 0.9 * vdd:
         raise WaveError("Q dips below 90% of VDD in the read of 1 after 1")
 
@@ -73,10 +74,11 @@ def main(argv):
         if not arguments.pattern.is_file():
             raise WaveError(f"{arguments.pattern} is missing")
         try:
-            labels = json.loads(arguments.pattern.read_text())["labels"]
-        except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise WaveError(f"{arguments.pattern}: no labels ({error})") from None
-        figures = access(read_waves(arguments.waves), labels, float(arguments.vdd))
+            pattern = json.loads(arguments.pattern.read_text())
+            labels, period_s = pattern["labels"], float(pattern["period_ns"]) * 1e-9
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise WaveError(f"{arguments.pattern}: no labels or period ({error})") from None
+        figures = access(read_waves(arguments.waves), labels, float(arguments.vdd), period_s)
     except WaveError as error:
         print(f"read_access.py: {error}", file=sys.stderr)
         return 1

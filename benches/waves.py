@@ -52,3 +52,11 @@ def crossing(waves, name, level, after_s, rising):
             share = (level - value[index - 1]) / span
             return float(time[index - 1] + share * (time[index] - time[index - 1]))
     raise WaveError(f"{name} never {'rises' if rising else 'falls'} through {level:.3g} after {after_s * 1e9:.3g} ns")
+
+
+def falls_between(waves, name, level, start_s, end_s):
+    """How many times the wave falls through level between two times."""
+    time, value = wave(waves, "time"), wave(waves, name)
+    inside = (time >= start_s) & (time <= end_s)
+    above = value[inside] > level
+    return int(np.count_nonzero(above[:-1] & ~above[1:]))

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// zapsram8_ctrl.sv: request latches and core enables
+// zapsram8_ctrl.sv: request latches and self-timed access flops
 // ------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -9,6 +9,7 @@ module zapsram8_ctrl (
   input  logic       WEN,
   input  logic       RST_N,
   input  logic [3:0] A,
+  input  logic       done,
   input  logic       idle,
   output logic       pre_n,
   output logic       park,
@@ -22,19 +23,20 @@ module zapsram8_ctrl (
   logic       cen_l;
   logic       wen_l;
   logic [3:0] a_l;
-  logic       open_l;
-  logic       read;
-  logic       write;
+  logic       clear_n;
+  logic       read_q;
+  logic       write_q;
+  logic       write_tail;
+  logic       selected;
+  logic       deselected;
 
   // ------------------------------------------------------------------
   // Request latches
   // ------------------------------------------------------------------
-  assign open_l = ~CLK & idle;
-
   always_latch
     if (!RST_N)
       cen_l = 1'b1;
-    else if (open_l)
+    else if (!CLK)
       cen_l = CEN;
 
   // Reset moves WEN and A only while idle is high, so that a reset during
@@ -42,29 +44,60 @@ module zapsram8_ctrl (
   always_latch
     if (!RST_N && idle)
       wen_l = 1'b1;
-    else if (open_l)
+    else if (!CLK)
       wen_l = WEN;
 
   always_latch
     if (!RST_N && idle)
       a_l = 4'b0000;
-    else if (open_l)
+    else if (!CLK)
       a_l = A;
+
+  // ------------------------------------------------------------------
+  // Access flops
+  // ------------------------------------------------------------------
+  // Each flop is set at the rising edge and cleared by the core's done,
+  // so an access ends on its own whatever the clock does next.
+  assign clear_n = RST_N & ~done;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n)
+      read_q <= 1'b0;
+    else
+      read_q <= ~cen_l & wen_l;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n)
+      write_q <= 1'b0;
+    else
+      write_q <= ~cen_l & ~wen_l;
+
+  // The drivers hold the write bitlines from the write's start until idle
+  // rises after it, so no wordline still falling sees both bitlines low.
+  always_latch
+    if (idle && !write_q)
+      write_tail = 1'b0;
+    else if (write_q)
+      write_tail = 1'b1;
 
   // ------------------------------------------------------------------
   // Enables
   // ------------------------------------------------------------------
-  assign read   = ~cen_l &  wen_l;
-  assign write  = ~cen_l & ~wen_l;
+  // In the low phase the CEN latch is open, so precharge and park follow
+  // its output only where the CEN pin agrees with it. A read whose idle
+  // rises after CLK has fallen thus never precharges for a latch delay
+  // before a deselected cycle. Park also waits for the access flops,
+  // because idle is still high while a short high phase ends before the
+  // access has reached its wordline.
+  assign selected   = ~cen_l & (CLK | ~CEN);
+  assign deselected =  cen_l & (CLK |  CEN);
 
-  assign rwl_en = CLK & read;
-  assign sae    = CLK & read;
-  assign wwl_en = CLK & write;
-  // wde follows the latched WEN rather than write, so that a reset in a
-  // write's high phase still holds the bitlines until the wordlines fall.
-  assign wde    = ~wen_l & ((CLK & ~cen_l) | ~idle);
-  assign pre_n  = ~(~CLK & ~cen_l & idle);
-  assign park   = cen_l & idle;
+  assign rwl_en = read_q;
+  assign sae    = read_q;
+  assign wwl_en = write_q;
+  assign wde    = write_q | write_tail;
+  assign pre_n  = ~(selected & ~read_q & (idle | wde));
+  assign park   = deselected & idle & ~read_q & ~write_q;
   assign addr   = a_l;
 
 endmodule

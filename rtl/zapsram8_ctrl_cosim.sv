@@ -9,6 +9,7 @@ module zapsram8_ctrl_cosim (
   input  logic       WEN,
   input  logic       RST_N,
   input  logic [3:0] A,
+  input  logic       done,
   input  logic       idle,
   output logic       pre_n,
   output logic       park,

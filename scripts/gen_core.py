@@ -5,7 +5,8 @@
 """Writes zapsram8_array.spice and zapsram8_core.spice.
 
 Both are regular, so they are typed out here rather than drawn. The
-estimated wire loads stand in the array until it is drawn.
+estimated wire loads stand in the array and on the control spines
+until they are drawn.
 """
 
 import argparse
@@ -16,6 +17,7 @@ ROWS    = 16
 COLUMNS = 16
 WORDLINE_WIRE_FF = 10
 BITLINE_WIRE_FF  = 8
+SPINE_WIRE_FF    = 15
 
 
 def bus(name, width):
@@ -42,31 +44,52 @@ def banner(name, description):
 # ------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------
+def cell(name, wwl, rwl, wbl, wblb, rbl, q, qb):
+    return f"x{name} {wwl} {rwl} {wbl} {wblb} {rbl} {q} {qb} VDD VSS zapsram8_bitcell"
+
+
 def array():
     ports = (bus("WWL", ROWS) + bus("RWL", ROWS) + bus("WBL", COLUMNS) + bus("WBLB", COLUMNS)
-             + bus("RBL", COLUMNS) + ["PRE_N", "PARK", "VDD", "VDD_PRE", "VSS"])
-    lines = [banner("zapsram8_array.spice", "16 x 16 bitcells under the precharge row"),
+             + bus("RBL", COLUMNS) + ["RWL_R", "WBL_R", "WBLB_R", "RBL_R", "PRE_N", "PARK", "VDD", "VDD_PRE", "VSS"])
+    lines = [banner("zapsram8_array.spice", "16 x 16 bitcells, replica row and column, precharge row"),
              wrap([".subckt", "zapsram8_array"] + ports), ""]
 
-    lines.append("* precharge row")
+    lines.append("* precharge row, the replica column's last")
     for column in range(COLUMNS):
         lines.append(f"xpre{column} PRE_N PARK RBL{column} VDD_PRE VSS zapsram8_precharge")
+    lines.append("xpre_r PRE_N PARK RBL_R VDD_PRE VSS zapsram8_precharge")
     lines.append("")
 
     lines.append("* bitcells, row 0 nearest the wordline drivers and row 15 farthest from the sense stages")
     for row in range(ROWS):
         for column in range(COLUMNS):
-            lines.append(f"xr{row}c{column} WWL{row} RWL{row} WBL{column} WBLB{column} RBL{column} "
-                         f"q{row}_{column} qb{row}_{column} VDD VSS zapsram8_bitcell")
+            lines.append(cell(f"r{row}c{column}", f"WWL{row}", f"RWL{row}", f"WBL{column}", f"WBLB{column}",
+                              f"RBL{column}", f"q{row}_{column}", f"qb{row}_{column}"))
+    lines.append("")
+
+    # Replica cells are bitcells with their storage tied. The dummies store
+    # 0, so they load their lines without discharging them, and the replica
+    # row's write wordline is tied low.
+    lines.append("* replica column, dummies on the data rows")
+    for row in range(ROWS):
+        lines.append(cell(f"r{row}c_r", f"WWL{row}", f"RWL{row}", "WBL_R", "WBLB_R", "RBL_R", "VSS", "VDD"))
+    lines.append("")
+    lines.append("* replica row, dummies on the data columns and the active replica cell at its far end")
+    for column in range(COLUMNS):
+        lines.append(cell(f"r_rc{column}", "VSS", "RWL_R", f"WBL{column}", f"WBLB{column}", f"RBL{column}", "VSS", "VDD"))
+    lines.append(cell("r_rc_r", "VSS", "RWL_R", "WBL_R", "WBLB_R", "RBL_R", "VDD", "VSS"))
     lines.append("")
 
     lines.append("* estimated wire loads, from a cell pitch of about 4 um by 3 um, until the array is drawn")
     for row in range(ROWS):
         lines.append(f"cwwl{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
         lines.append(f"crwl{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
+    lines.append(f"crwl_r RWL_R VSS {WORDLINE_WIRE_FF}f")
     for column in range(COLUMNS):
         for line in ("WBL", "WBLB", "RBL"):
             lines.append(f"c{line.lower()}{column} {line}{column} VSS {BITLINE_WIRE_FF}f")
+    for line in ("WBL", "WBLB", "RBL"):
+        lines.append(f"c{line.lower()}_r {line}_R VSS {BITLINE_WIRE_FF}f")
     lines.append(".ends zapsram8_array")
     return "\n".join(lines) + "\n"
 
@@ -77,13 +100,19 @@ def array():
 def core():
     control = ["PRE_N", "PARK", "RWL_EN", "SAE", "WWL_EN", "WDE"] + bus("ADDR", 4)
     supplies = ["VDD_CELL", "VDD_PRE", "VDD_ROW", "VDD_COL", "VDD_CTRL", "VSS"]
-    ports = control + bus("D", COLUMNS) + bus("Q", COLUMNS) + ["IDLE"] + supplies
+    ports = control + bus("D", COLUMNS) + bus("Q", COLUMNS) + ["DONE", "IDLE"] + supplies
     lines = [banner("zapsram8_core.spice", "transistor-level core of the macro"),
              wrap([".subckt", "zapsram8_core"] + ports), ""]
 
-    lines.append("* control buffers, replica wordlines and interlocks")
-    inner = ["pre_n_i", "park_i", "rwl_en_i", "sae_i", "wwl_en_i", "wde_i"] + bus("a", 4)
-    lines.append(wrap(["xcontrol"] + control + inner + ["IDLE", "VDD_CTRL", "VSS", "zapsram8_core_ctrl"]))
+    lines.append("* control buffers, interlocks, replica detector and write replica delay")
+    spines = ["pre_n_i", "park_i", "rwl_en_i", "sae_i", "wwl_en_i", "wde_i"] + bus("a", 4)
+    lines.append(wrap(["xcontrol"] + control + ["rbl_r", "wblb_r"] + spines
+                      + ["rwl_r", "DONE", "IDLE", "VDD_CTRL", "VSS", "zapsram8_core_ctrl"]))
+    lines.append("")
+
+    lines.append("* estimated control spine loads, until the core is drawn")
+    for spine in spines:
+        lines.append(f"c{spine} {spine} VSS {SPINE_WIRE_FF}f")
     lines.append("")
 
     lines.append("* row decoder and wordline drivers")
@@ -92,16 +121,18 @@ def core():
         lines.append(f"xwordline{row} sel{row} rwl_en_i wwl_en_i rwl{row} wwl{row} VDD_ROW VSS zapsram8_wl_driver")
     lines.append("")
 
-    lines.append("* array with its precharge row")
+    lines.append("* array with its replica row and column and its precharge row")
     lines.append(wrap(["xarray"] + bus("wwl", ROWS) + bus("rwl", ROWS) + bus("wbl", COLUMNS) + bus("wblb", COLUMNS)
-                      + bus("rbl", COLUMNS) + ["pre_n_i", "park_i", "VDD_CELL", "VDD_PRE", "VSS", "zapsram8_array"]))
+                      + bus("rbl", COLUMNS) + ["rwl_r", "wbl_r", "wblb_r", "rbl_r", "pre_n_i", "park_i",
+                                               "VDD_CELL", "VDD_PRE", "VSS", "zapsram8_array"]))
     lines.append("")
 
-    lines.append("* sense stages and write drivers")
+    lines.append("* sense stages and write drivers, the replica column's driver last with D low")
     for column in range(COLUMNS):
         lines.append(f"xsense{column} rbl{column} sae_i Q{column} VDD_COL VSS zapsram8_sense")
     for column in range(COLUMNS):
         lines.append(f"xwrite{column} D{column} wde_i wbl{column} wblb{column} VDD_COL VSS zapsram8_write_driver")
+    lines.append("xwrite_r VSS wde_i wbl_r wblb_r VDD_COL VSS zapsram8_write_driver")
     lines.append(".ends zapsram8_core")
     return "\n".join(lines) + "\n"
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* zapsram8_array.spice: 16 x 16 bitcells under the precharge row
+* zapsram8_array.spice: 16 x 16 bitcells, replica row and column, precharge row
 * ------------------------------------------------------------------
 * Written by scripts/gen_core.py; edit the script, not this file.
 
@@ -7,10 +7,10 @@
 + WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1
 + WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0
-+ RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PRE_N PARK VDD
-+ VDD_PRE VSS
++ RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RWL_R WBL_R
++ WBLB_R RBL_R PRE_N PARK VDD VDD_PRE VSS
 
-* precharge row
+* precharge row, the replica column's last
 xpre0 PRE_N PARK RBL0 VDD_PRE VSS zapsram8_precharge
 xpre1 PRE_N PARK RBL1 VDD_PRE VSS zapsram8_precharge
 xpre2 PRE_N PARK RBL2 VDD_PRE VSS zapsram8_precharge
@@ -27,6 +27,7 @@ xpre12 PRE_N PARK RBL12 VDD_PRE VSS zapsram8_precharge
 xpre13 PRE_N PARK RBL13 VDD_PRE VSS zapsram8_precharge
 xpre14 PRE_N PARK RBL14 VDD_PRE VSS zapsram8_precharge
 xpre15 PRE_N PARK RBL15 VDD_PRE VSS zapsram8_precharge
+xpre_r PRE_N PARK RBL_R VDD_PRE VSS zapsram8_precharge
 
 * bitcells, row 0 nearest the wordline drivers and row 15 farthest from the sense stages
 xr0c0 WWL0 RWL0 WBL0 WBLB0 RBL0 q0_0 qb0_0 VDD VSS zapsram8_bitcell
@@ -286,6 +287,43 @@ xr15c13 WWL15 RWL15 WBL13 WBLB13 RBL13 q15_13 qb15_13 VDD VSS zapsram8_bitcell
 xr15c14 WWL15 RWL15 WBL14 WBLB14 RBL14 q15_14 qb15_14 VDD VSS zapsram8_bitcell
 xr15c15 WWL15 RWL15 WBL15 WBLB15 RBL15 q15_15 qb15_15 VDD VSS zapsram8_bitcell
 
+* replica column, dummies on the data rows
+xr0c_r WWL0 RWL0 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr1c_r WWL1 RWL1 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr2c_r WWL2 RWL2 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr3c_r WWL3 RWL3 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr4c_r WWL4 RWL4 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr5c_r WWL5 RWL5 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr6c_r WWL6 RWL6 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr7c_r WWL7 RWL7 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr8c_r WWL8 RWL8 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr9c_r WWL9 RWL9 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr10c_r WWL10 RWL10 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr11c_r WWL11 RWL11 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr12c_r WWL12 RWL12 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr13c_r WWL13 RWL13 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr14c_r WWL14 RWL14 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+xr15c_r WWL15 RWL15 WBL_R WBLB_R RBL_R VSS VDD VDD VSS zapsram8_bitcell
+
+* replica row, dummies on the data columns and the active replica cell at its far end
+xr_rc0 VSS RWL_R WBL0 WBLB0 RBL0 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc1 VSS RWL_R WBL1 WBLB1 RBL1 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc2 VSS RWL_R WBL2 WBLB2 RBL2 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc3 VSS RWL_R WBL3 WBLB3 RBL3 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc4 VSS RWL_R WBL4 WBLB4 RBL4 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc5 VSS RWL_R WBL5 WBLB5 RBL5 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc6 VSS RWL_R WBL6 WBLB6 RBL6 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc7 VSS RWL_R WBL7 WBLB7 RBL7 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc8 VSS RWL_R WBL8 WBLB8 RBL8 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc9 VSS RWL_R WBL9 WBLB9 RBL9 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc10 VSS RWL_R WBL10 WBLB10 RBL10 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc11 VSS RWL_R WBL11 WBLB11 RBL11 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc12 VSS RWL_R WBL12 WBLB12 RBL12 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc13 VSS RWL_R WBL13 WBLB13 RBL13 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc14 VSS RWL_R WBL14 WBLB14 RBL14 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc15 VSS RWL_R WBL15 WBLB15 RBL15 VSS VDD VDD VSS zapsram8_bitcell
+xr_rc_r VSS RWL_R WBL_R WBLB_R RBL_R VDD VSS VDD VSS zapsram8_bitcell
+
 * estimated wire loads, from a cell pitch of about 4 um by 3 um, until the array is drawn
 cwwl0 WWL0 VSS 10f
 crwl0 RWL0 VSS 10f
@@ -319,6 +357,7 @@ cwwl14 WWL14 VSS 10f
 crwl14 RWL14 VSS 10f
 cwwl15 WWL15 VSS 10f
 crwl15 RWL15 VSS 10f
+crwl_r RWL_R VSS 10f
 cwbl0 WBL0 VSS 8f
 cwblb0 WBLB0 VSS 8f
 crbl0 RBL0 VSS 8f
@@ -367,4 +406,7 @@ crbl14 RBL14 VSS 8f
 cwbl15 WBL15 VSS 8f
 cwblb15 WBLB15 VSS 8f
 crbl15 RBL15 VSS 8f
+cwbl_r WBL_R VSS 8f
+cwblb_r WBLB_R VSS 8f
+crbl_r RBL_R VSS 8f
 .ends zapsram8_array

@@ -1,18 +1,28 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# netlist_to_spice.py: Yosys JSON netlist to a kit-cell subcircuit
+# netlist_to_spice.py: Yosys JSON netlist to flat kit-cell transistors
 # ------------------------------------------------------------------
 import argparse
 import json
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
-KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-CONSTANTS = {"0": "VSS", "1": "VDD"}
-LINE_WIDTH = 100
+KIT_SPICE        = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SUPPLY_PINS      = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CONSTANTS        = {"0": "VSS", "1": "VDD"}
+LINE_WIDTH       = 100
+JUNCTION_LENGTH  = 0.29
+JUNCTION_KEYS    = ("ad", "as", "pd", "ps")
+TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_", re.IGNORECASE)
+NUMBER           = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+SCALES           = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                    "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+KitCell    = namedtuple("KitCell", "name ports elements")
+Transistor = namedtuple("Transistor", "name terminals model width length others")
 
 
 class NetlistError(Exception):
@@ -22,21 +32,114 @@ class NetlistError(Exception):
 # ------------------------------------------------------------------
 # Kit cells
 # ------------------------------------------------------------------
-def read_kit_ports(path):
-    """Port order of every .subckt in the kit's SPICE file."""
+def read_kit(path):
+    """Ports and element lines of every .subckt in the kit's SPICE file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"cannot read the kit's cell netlist {path}: {error.strerror}")
-    text = re.sub(r"\n\+", " ", text)
-    ports = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            ports[words[1]] = [word for word in words[2:] if "=" not in word]
-    if not ports:
+    except UnicodeDecodeError:
+        raise NetlistError(f"the kit's cell netlist {path} is not text")
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+"):
+            if not statements:
+                raise NetlistError(f"{path} line {number} continues no statement")
+            statements[-1][1].extend(line[1:].split())
+        elif line.strip() and not line.lstrip().startswith("*"):
+            statements.append((number, line.split()))
+
+    cells = {}
+    current = None
+    for number, words in statements:
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path} line {number}: .subckt inside subcircuit {current.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{path} line {number}: .subckt names no subcircuit")
+            current = KitCell(words[1], [word for word in words[2:] if "=" not in word], [])
+            cells[current.name] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path} line {number}: .ends outside a subcircuit")
+            current = None
+        elif current is not None:
+            current.elements.append((number, words))
+    if current is not None:
+        raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")
+    if not cells:
         raise NetlistError(f"{path} defines no subcircuit")
-    return ports
+    return cells
+
+
+def read_transistors(cell, path):
+    """The cell's elements as transistors, each terminal a pin or a local net."""
+    pins = {port.upper(): port for port in cell.ports}
+    owners = {}
+    transistors = []
+    for number, words in cell.elements:
+        where = f"{path} line {number} (cell {cell.name})"
+        name = words[0]
+        positional = [word for word in words if "=" not in word]
+        model = positional[-1] if len(positional) > 1 else ""
+        if not name.upper().startswith("X") or not TRANSISTOR_MODEL.match(model):
+            raise NetlistError(f"{where}: '{' '.join(words)}' is not a kit transistor, so the cell cannot be written flat")
+        if len(positional) != 6:
+            raise NetlistError(f"{where}: transistor {name} has {len(positional) - 2} terminals instead of 4")
+
+        values = {}
+        keys = set()
+        others = []
+        for word in words[len(positional):]:
+            key, _, value = word.partition("=")
+            key = key.lower()
+            if "=" not in word or not key or not value:
+                raise NetlistError(f"{where}: cannot read '{word}' of transistor {name}")
+            if key in keys:
+                raise NetlistError(f"{where}: transistor {name} sets {key} twice")
+            keys.add(key)
+            if key in ("w", "l"):
+                values[key] = spice_number(value, f"{where}: {key} of transistor {name}")
+                if values[key] <= 0:
+                    raise NetlistError(f"{where}: transistor {name} has {key}={value}, which is not positive")
+            elif key in JUNCTION_KEYS:
+                raise NetlistError(f"{where}: transistor {name} already carries {key}=")
+            elif key == "nf" and spice_number(value, f"{where}: nf of transistor {name}") != 1:
+                raise NetlistError(f"{where}: transistor {name} has nf={value}, and the junction rule holds for nf = 1 only")
+            else:
+                others.append(word)
+        for key in ("w", "l"):
+            if key not in values:
+                raise NetlistError(f"{where}: transistor {name} has no {key}=")
+
+        terminals = []
+        for node in positional[1:5]:
+            if node.upper() in pins:
+                terminals.append(("pin", pins[node.upper()]))
+                continue
+            # Drop the '#' that Magic puts on internal nets (a_560_425#),
+            # because not every simulator takes it in a node name.
+            clean = spice_name(node.rstrip("#"))
+            owner = owners.setdefault(clean.upper(), node)
+            if owner != node:
+                raise NetlistError(f"{where}: nets {owner} and {node} both become {clean}")
+            if clean.upper() in pins:
+                raise NetlistError(f"{where}: net {node} becomes {clean}, which is a pin of the cell")
+            terminals.append(("net", clean))
+        transistors.append(Transistor(name, terminals, model, values["w"], values["l"], others))
+    return transistors
+
+
+def spice_number(text, what):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise NetlistError(f"{what} is '{text}', which is not a number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def decimal(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
 # ------------------------------------------------------------------
@@ -92,7 +195,7 @@ def spice_name(name):
 # ------------------------------------------------------------------
 # Conversion
 # ------------------------------------------------------------------
-def convert(module, top, kit_ports):
+def convert(module, top, kit, kit_path):
     nets = {}
     header = []
     for name, bit in port_names(module):
@@ -129,14 +232,17 @@ def convert(module, top, kit_ports):
     drivers = {bit: "an input port" for bit in inputs}
     loads = []
     lines = []
+    transistors = {}
+    local_nets = set()
     for count, (name, cell) in enumerate(module["cells"].items(), start=1):
         kind = cell.get("type", "")
-        if kind not in kit_ports:
+        if kind not in kit:
             raise NetlistError(f"cell {name} is of type {kind}, which the kit does not define")
+        ports = kit[kind].ports
         connections = cell.get("connections", {})
         directions = cell.get("port_directions", {})
         nodes = []
-        for pin in kit_ports[kind]:
+        for pin in ports:
             where = f"pin {pin} of cell {name} ({kind})"
             if pin in SUPPLY_PINS:
                 if pin in connections:
@@ -158,11 +264,35 @@ def convert(module, top, kit_ports):
                 drivers[bit] = where
             elif isinstance(bit, int):
                 loads.append((bit, where))
-        extra = set(connections) - set(kit_ports[kind])
+        extra = set(connections) - set(ports)
         if extra:
             raise NetlistError(f"cell {name} ({kind}) connects pins {', '.join(sorted(extra))} that the kit's cell does not have")
-        lines.append(wrap(f"X{count} {' '.join(nodes)} {kind}"))
 
+        # Cell expansion
+        if kind not in transistors:
+            transistors[kind] = read_transistors(kit[kind], kit_path)
+        pins = dict(zip(ports, nodes))
+        prefix = f"X{count}_"
+        lines.append(f"* X{count} {kind} {name}")
+        for transistor in transistors[kind]:
+            terminals = []
+            for role, node in transistor.terminals:
+                if role == "pin":
+                    terminals.append(pins[node])
+                else:
+                    terminals.append(prefix + node)
+                    local_nets.add(prefix + node)
+            width = transistor.width
+            area = decimal(width * JUNCTION_LENGTH)
+            perimeter = decimal(2 * (width + JUNCTION_LENGTH))
+            lines.append(" ".join([
+                prefix + transistor.name[1:], *terminals, transistor.model,
+                f"w={decimal(width)} l={decimal(transistor.length)}",
+                f"ad={area} as={area} pd={perimeter} ps={perimeter}", *transistor.others]))
+
+    clashes = {item.upper() for item in local_nets} & {item.upper() for item in nets.values()}
+    if clashes:
+        raise NetlistError(f"nets {', '.join(sorted(clashes))} of the synthesised netlist clash with the names of cell-internal nets")
     for bit, where in loads:
         if bit not in drivers:
             raise NetlistError(f"{where} is on net {nets[bit]}, which nothing drives")
@@ -174,7 +304,7 @@ def convert(module, top, kit_ports):
 
     return "\n".join([
         "* ------------------------------------------------------------------",
-        f"* {top}.spice: {top} on sky130_fd_sc_hd cells, from Yosys",
+        f"* {top}.spice: {top} flat on sky130_fd_sc_hd transistors, from Yosys",
         "* ------------------------------------------------------------------",
         wrap(f".subckt {top} {' '.join(header)} VDD VSS"),
         *lines,
@@ -199,7 +329,7 @@ def wrap(line):
 # Command line
 # ------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a Yosys JSON netlist as a SPICE subcircuit of sky130_fd_sc_hd cells.")
+    parser = argparse.ArgumentParser(description="Write a Yosys JSON netlist as a flat SPICE subcircuit of sky130_fd_sc_hd transistors.")
     parser.add_argument("json", help="Yosys write_json output")
     parser.add_argument("spice", help="SPICE file to write")
     parser.add_argument("--top", help="module to write (default: the one marked top)")
@@ -213,7 +343,7 @@ def main(argv=None):
                 raise NetlistError("PDK_ROOT is not set and --kit is not given")
             kit = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
         top, module = read_module(arguments.json, arguments.top)
-        text = convert(module, top, read_kit_ports(kit))
+        text = convert(module, top, read_kit(kit), kit)
     except NetlistError as error:
         print(f"netlist_to_spice: error: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ from waves import WaveError
 
 VDD = 1.8
 LABELS = {"read_1_after_0": 60, "read_1_after_1": 70, "read_0_after_1": 90}
+PERIOD_S = 10e-9
 
 
 def ramp(time, start, stop, begin, end):
@@ -38,23 +39,23 @@ def waves_for(rise_ns=5.0, fall_ns=6.0, dip=False):
 
 
 def test_slower_read_sets_the_access_in_both_orders():
-    figures = read_access.access(waves_for(5.0, 6.0), LABELS, VDD)
+    figures = read_access.access(waves_for(5.0, 6.0), LABELS, VDD, PERIOD_S)
     assert figures["t_access_ns"] == pytest.approx(6.0, abs=0.005)
-    figures = read_access.access(waves_for(6.5, 4.0), LABELS, VDD)
+    figures = read_access.access(waves_for(6.5, 4.0), LABELS, VDD, PERIOD_S)
     assert figures["t_access_ns"] == pytest.approx(6.5, abs=0.005)
     assert figures["t_read_0_ns"] == pytest.approx(4.0, abs=0.005)
 
 
 def test_dip_in_read_of_one_after_one_gives_no_figure():
     with pytest.raises(WaveError):
-        read_access.access(waves_for(dip=True), LABELS, VDD)
+        read_access.access(waves_for(dip=True), LABELS, VDD, PERIOD_S)
 
 
 def test_inverted_output_gives_no_figure():
     waves = waves_for()
     waves["q15"] = VDD - waves["q15"]
     with pytest.raises(WaveError):
-        read_access.access(waves, LABELS, VDD)
+        read_access.access(waves, LABELS, VDD, PERIOD_S)
 
 
 def test_missing_output_fails(tmp_path):
@@ -62,7 +63,7 @@ def test_missing_output_fails(tmp_path):
     names = ["time", "clk"]
     rows = np.column_stack([waves[name] for name in names])
     (tmp_path / "access.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(map(str, row)) for row in rows))
-    (tmp_path / "p.json").write_text(json.dumps({"labels": LABELS}))
+    (tmp_path / "p.json").write_text(json.dumps({"labels": LABELS, "period_ns": 10}))
     assert read_access.main(["read_access.py", "--waves", str(tmp_path / "access.txt"),
                              "--pattern", str(tmp_path / "p.json"), "--vdd", "1.8"]) == 1
 
@@ -78,7 +79,7 @@ def test_whole_run_prints_nanoseconds(tmp_path, capsys):
     names = ["time", "clk", "q15"]
     rows = np.column_stack([waves[name] for name in names])
     (tmp_path / "access.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows))
-    (tmp_path / "p.json").write_text(json.dumps({"labels": LABELS}))
+    (tmp_path / "p.json").write_text(json.dumps({"labels": LABELS, "period_ns": 10}))
     assert read_access.main(["read_access.py", "--waves", str(tmp_path / "access.txt"),
                              "--pattern", str(tmp_path / "p.json"), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out

@@ -4,139 +4,542 @@ K {}
 V {}
 S {}
 E {}
-T {zapsram8_write_driver: data latch and differential write bitline driver} 0 -560 0 0 0.5 0.5 {}
-T {Written by scripts/gen_column_schematics.py; edit the script or its sizes, not this file} 0 -540 0 0 0.25 0.25 {}
-T {The data latch is closed while WDE is high, so D may move after the hold time without reaching the bitlines} 0 -520 0 0 0.25 0.25 {}
-T {Driver pfet_01v8_hvt 3/0.15 brings WBL or WBLB to 90% of VDD 0.4 ns after WDE at ss} 0 -500 0 0 0.25 0.25 {}
-T {Driver nfet_01v8 1/0.15 holds the 0 side within 1 mV of VSS while a cell flips through its access device} 0 -480 0 0 0.25 0.25 {}
-T {The NAND gates hold both bitlines at VSS while WDE is low, and every pull-up is hvt for standby} 0 -460 0 0 0.25 0.25 {}
-C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=D}
-C {devices/ipin.sym} 0 -280 0 0 {name=p2 lab=WDE}
-C {devices/opin.sym} 0 -260 0 0 {name=p3 lab=WBL}
-C {devices/opin.sym} 0 -240 0 0 {name=p4 lab=WBLB}
-C {devices/iopin.sym} 0 -220 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} 0 -200 0 0 {name=p6 lab=VSS}
-T {write enable inverter} 220 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 -300 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 240 -300 0 0 {name=l2 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 280 -270 0 1 {name=l3 sig_type=std_logic lab=WDE_B}
-C {devices/lab_pin.sym} 280 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 -330 0 1 {name=l5 sig_type=std_logic lab=WDE_B}
-C {devices/lab_pin.sym} 500 -300 0 0 {name=l6 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 540 -270 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {data latch, transparent while WDE is low} 220 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 20 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 -10 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 240 20 0 0 {name=l10 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 280 50 0 1 {name=l11 sig_type=std_logic lab=LATCH_IN_P}
-C {devices/lab_pin.sym} 280 20 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 20 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 -10 0 1 {name=l13 sig_type=std_logic lab=LATCH_IN_P}
-C {devices/lab_pin.sym} 500 20 0 0 {name=l14 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 540 50 0 1 {name=l15 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 540 20 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 20 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -10 0 1 {name=l17 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 760 20 0 0 {name=l18 sig_type=std_logic lab=WDE_B}
-C {devices/lab_pin.sym} 800 50 0 1 {name=l19 sig_type=std_logic lab=LATCH_IN_N}
-C {devices/lab_pin.sym} 800 20 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 20 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -10 0 1 {name=l21 sig_type=std_logic lab=LATCH_IN_N}
-C {devices/lab_pin.sym} 1020 20 0 0 {name=l22 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 1060 50 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 20 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 20 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -10 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 20 0 0 {name=l26 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 1320 50 0 1 {name=l27 sig_type=std_logic lab=DATA}
-C {devices/lab_pin.sym} 1320 20 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 20 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -10 0 1 {name=l29 sig_type=std_logic lab=DATA}
-C {devices/lab_pin.sym} 1540 20 0 0 {name=l30 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 1580 50 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 20 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 160 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 130 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 240 160 0 0 {name=l34 sig_type=std_logic lab=DATA}
-C {devices/lab_pin.sym} 280 190 0 1 {name=l35 sig_type=std_logic lab=LATCH_HOLD_P}
-C {devices/lab_pin.sym} 280 160 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 160 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l37 sig_type=std_logic lab=LATCH_HOLD_P}
-C {devices/lab_pin.sym} 500 160 0 0 {name=l38 sig_type=std_logic lab=WDE_B}
-C {devices/lab_pin.sym} 540 190 0 1 {name=l39 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 540 160 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 160 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 130 0 1 {name=l41 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 760 160 0 0 {name=l42 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 800 190 0 1 {name=l43 sig_type=std_logic lab=LATCH_HOLD_N}
-C {devices/lab_pin.sym} 800 160 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 130 0 1 {name=l45 sig_type=std_logic lab=LATCH_HOLD_N}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l46 sig_type=std_logic lab=DATA}
-C {devices/lab_pin.sym} 1060 190 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 160 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {WBL gate and driver} 220 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 480 0 0 {name=M13 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 280 510 0 1 {name=l51 sig_type=std_logic lab=WBL_DRIVE_B}
-C {devices/lab_pin.sym} 280 480 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 480 0 0 {name=M14 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 450 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l54 sig_type=std_logic lab=DATA}
-C {devices/lab_pin.sym} 540 510 0 1 {name=l55 sig_type=std_logic lab=WBL_DRIVE_B}
-C {devices/lab_pin.sym} 540 480 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=M15 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 450 0 1 {name=l57 sig_type=std_logic lab=WBL_DRIVE_B}
-C {devices/lab_pin.sym} 760 480 0 0 {name=l58 sig_type=std_logic lab=DATA}
-C {devices/lab_pin.sym} 800 510 0 1 {name=l59 sig_type=std_logic lab=WBL_STACK}
-C {devices/lab_pin.sym} 800 480 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 480 0 0 {name=M16 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 450 0 1 {name=l61 sig_type=std_logic lab=WBL_STACK}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l62 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 480 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 480 0 0 {name=M17 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 450 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 480 0 0 {name=l66 sig_type=std_logic lab=WBL_DRIVE_B}
-C {devices/lab_pin.sym} 1320 510 0 1 {name=l67 sig_type=std_logic lab=WBL}
-C {devices/lab_pin.sym} 1320 480 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 450 0 1 {name=l69 sig_type=std_logic lab=WBL}
-C {devices/lab_pin.sym} 1540 480 0 0 {name=l70 sig_type=std_logic lab=WBL_DRIVE_B}
-C {devices/lab_pin.sym} 1580 510 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 480 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {WBLB gate and driver} 220 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 800 0 0 {name=M19 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 240 800 0 0 {name=l74 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 280 830 0 1 {name=l75 sig_type=std_logic lab=WBLB_DRIVE_B}
-C {devices/lab_pin.sym} 280 800 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 800 0 0 {name=M20 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l78 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l79 sig_type=std_logic lab=WBLB_DRIVE_B}
-C {devices/lab_pin.sym} 540 800 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=M21 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 770 0 1 {name=l81 sig_type=std_logic lab=WBLB_DRIVE_B}
-C {devices/lab_pin.sym} 760 800 0 0 {name=l82 sig_type=std_logic lab=DATA_B}
-C {devices/lab_pin.sym} 800 830 0 1 {name=l83 sig_type=std_logic lab=WBLB_STACK}
-C {devices/lab_pin.sym} 800 800 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M22 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 770 0 1 {name=l85 sig_type=std_logic lab=WBLB_STACK}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l86 sig_type=std_logic lab=WDE}
-C {devices/lab_pin.sym} 1060 830 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 800 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 800 0 0 {name=M23 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 770 0 1 {name=l89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 800 0 0 {name=l90 sig_type=std_logic lab=WBLB_DRIVE_B}
-C {devices/lab_pin.sym} 1320 830 0 1 {name=l91 sig_type=std_logic lab=WBLB}
-C {devices/lab_pin.sym} 1320 800 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 770 0 1 {name=l93 sig_type=std_logic lab=WBLB}
-C {devices/lab_pin.sym} 1540 800 0 0 {name=l94 sig_type=std_logic lab=WBLB_DRIVE_B}
-C {devices/lab_pin.sym} 1580 830 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 800 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {zapsram8_write_driver: data latch and differential write bitline driver} 60 -680 0 0 0.5 0.5 {}
+T {data latch, transparent while WDE is low} 300 -590 0 0 0.3 0.3 {}
+T {The latch is closed while WDE is high, so D may move after the hold time
+without reaching the bitlines.} 300 -560 0 0 0.25 0.25 {}
+T {write enable inverter} 300 80 0 0 0.3 0.3 {}
+T {WBL gate and driver} 840 70 0 0 0.3 0.3 {}
+T {The NAND gates hold both bitlines at VSS while WDE is low.} 840 100 0 0 0.25 0.25 {}
+T {WBLB gate and driver} 840 610 0 0 0.3 0.3 {}
+T {Minimum, hvt for standby} 550 225 0 0 0.2 0.2 {}
+T {Minimum} 550 425 0 0 0.2 0.2 {}
+T {Minimum, hvt for standby} 550 -395 0 0 0.2 0.2 {}
+T {Minimum, hvt for standby} 550 -315 0 0 0.2 0.2 {}
+T {Minimum} 550 -195 0 0 0.2 0.2 {}
+T {Minimum} 550 -115 0 0 0.2 0.2 {}
+T {Minimum, hvt for standby} 990 -355 0 0 0.2 0.2 {}
+T {Minimum} 990 -155 0 0 0.2 0.2 {}
+T {Minimum, hvt for standby} 1440 -395 0 0 0.2 0.2 {}
+T {Minimum, hvt for standby} 1440 -315 0 0 0.2 0.2 {}
+T {Minimum} 1440 -195 0 0 0.2 0.2 {}
+T {Minimum} 1440 -115 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15. With the 3 um driver it
+brings WBL to 90% of VDD 0.39 ns after
+WDE at ss.} 780 335 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15, as M13} 1250 225 0 0 0.2 0.2 {}
+T {1.26/0.15, as M13} 1250 345 0 0 0.2 0.2 {}
+T {1.26/0.15, as M13} 1250 425 0 0 0.2 0.2 {}
+T {Driver, hvt 3/0.15. Brings WBL to 90% of VDD
+0.4 ns after WDE at ss.} 1630 215 0 0 0.2 0.2 {}
+T {Driver, 1/0.15. Holds the 0 side within 1 mV of VSS
+while a cell flips through its access device.} 1630 415 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15, as M13} 780 860 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15, as M13} 1250 745 0 0 0.2 0.2 {}
+T {1.26/0.15, as M13} 1250 865 0 0 0.2 0.2 {}
+T {1.26/0.15, as M13} 1250 945 0 0 0.2 0.2 {}
+T {Driver, hvt 3/0.15, as M17} 1630 745 0 0 0.2 0.2 {}
+T {Driver, 1/0.15, as M18} 1630 945 0 0 0.2 0.2 {}
+N 60 -460 420 -460 {lab=VDD}
+N 420 -460 530 -460 {lab=VDD}
+N 530 -460 860 -460 {lab=VDD}
+N 860 -460 1280 -460 {lab=VDD}
+N 1280 -460 1390 -460 {lab=VDD}
+N 60 -20 420 -20 {lab=VSS}
+N 420 -20 530 -20 {lab=VSS}
+N 530 -20 860 -20 {lab=VSS}
+N 860 -20 1280 -20 {lab=VSS}
+N 1280 -20 1390 -20 {lab=VSS}
+N 60 -240 300 -240 {lab=D}
+N 380 -380 300 -380 {lab=D}
+N 300 -380 300 -240 {lab=D}
+N 300 -240 300 -100 {lab=D}
+N 300 -100 380 -100 {lab=D}
+N 420 -460 420 -410 {lab=VDD}
+N 420 -410 420 -380 {lab=VDD}
+N 420 -350 420 -330 {lab=#net1}
+N 420 -300 530 -300 {lab=VDD}
+N 530 -300 530 -460 {lab=VDD}
+N 420 -270 420 -240 {lab=DATA_B}
+N 420 -240 420 -210 {lab=DATA_B}
+N 420 -180 530 -180 {lab=VSS}
+N 530 -180 530 -20 {lab=VSS}
+N 420 -150 420 -130 {lab=#net2}
+N 420 -100 420 -70 {lab=VSS}
+N 420 -70 420 -20 {lab=VSS}
+N 420 -240 600 -240 {lab=DATA_B}
+N 600 -240 680 -240 {lab=DATA_B}
+N 680 -240 760 -240 {lab=DATA_B}
+N 820 -340 760 -340 {lab=DATA_B}
+N 760 -340 760 -240 {lab=DATA_B}
+N 760 -240 760 -140 {lab=DATA_B}
+N 760 -140 820 -140 {lab=DATA_B}
+N 860 -460 860 -370 {lab=VDD}
+N 860 -370 860 -340 {lab=VDD}
+N 860 -310 860 -240 {lab=DATA}
+N 860 -240 860 -170 {lab=DATA}
+N 860 -140 860 -110 {lab=VSS}
+N 860 -110 860 -20 {lab=VSS}
+N 860 -240 1060 -240 {lab=DATA}
+N 1060 -240 1160 -240 {lab=DATA}
+N 1240 -380 1160 -380 {lab=DATA}
+N 1160 -380 1160 -240 {lab=DATA}
+N 1160 -240 1160 -100 {lab=DATA}
+N 1160 -100 1240 -100 {lab=DATA}
+N 1280 -460 1280 -410 {lab=VDD}
+N 1280 -410 1280 -380 {lab=VDD}
+N 1280 -350 1280 -330 {lab=#net3}
+N 1280 -300 1390 -300 {lab=VDD}
+N 1390 -300 1390 -460 {lab=VDD}
+N 1280 -270 1280 -240 {lab=DATA_B}
+N 1280 -240 1280 -210 {lab=DATA_B}
+N 1280 -180 1390 -180 {lab=VSS}
+N 1390 -180 1390 -20 {lab=VSS}
+N 1280 -150 1280 -130 {lab=#net4}
+N 1280 -100 1280 -70 {lab=VSS}
+N 1280 -70 1280 -20 {lab=VSS}
+N 1280 -240 1420 -240 {lab=DATA_B}
+N 1420 -240 1420 40 {lab=DATA_B}
+N 1420 40 600 40 {lab=DATA_B}
+N 600 40 600 -240 {lab=DATA_B}
+N 200 140 420 140 {lab=VDD}
+N 420 140 860 140 {lab=VDD}
+N 860 140 1120 140 {lab=VDD}
+N 1120 140 1500 140 {lab=VDD}
+N 200 540 420 540 {lab=VSS}
+N 420 540 1120 540 {lab=VSS}
+N 1120 540 1230 540 {lab=VSS}
+N 1230 540 1500 540 {lab=VSS}
+N 60 340 300 340 {lab=WDE}
+N 380 240 300 240 {lab=WDE}
+N 300 240 300 340 {lab=WDE}
+N 300 340 300 440 {lab=WDE}
+N 300 440 380 440 {lab=WDE}
+N 420 140 420 210 {lab=VDD}
+N 420 210 420 240 {lab=VDD}
+N 420 270 420 340 {lab=WDE_B}
+N 420 340 420 410 {lab=WDE_B}
+N 420 340 520 340 {lab=WDE_B}
+N 420 440 420 470 {lab=VSS}
+N 420 470 420 540 {lab=VSS}
+N 860 140 860 210 {lab=VDD}
+N 860 210 860 240 {lab=VDD}
+N 860 270 860 310 {lab=WBL_DRIVE_B}
+N 860 310 1120 310 {lab=WBL_DRIVE_B}
+N 1120 140 1120 210 {lab=VDD}
+N 1120 210 1120 240 {lab=VDD}
+N 1120 270 1120 310 {lab=WBL_DRIVE_B}
+N 1120 310 1120 330 {lab=WBL_DRIVE_B}
+N 1120 310 1300 310 {lab=WBL_DRIVE_B}
+N 1300 310 1400 310 {lab=WBL_DRIVE_B}
+N 1120 360 1230 360 {lab=VSS}
+N 1230 360 1230 540 {lab=VSS}
+N 1120 390 1120 410 {lab=#net6}
+N 1120 440 1120 470 {lab=VSS}
+N 1120 470 1120 540 {lab=VSS}
+N 1460 240 1400 240 {lab=WBL_DRIVE_B}
+N 1400 240 1400 310 {lab=WBL_DRIVE_B}
+N 1400 310 1400 440 {lab=WBL_DRIVE_B}
+N 1400 440 1460 440 {lab=WBL_DRIVE_B}
+N 1500 140 1500 210 {lab=VDD}
+N 1500 210 1500 240 {lab=VDD}
+N 1500 270 1500 340 {lab=WBL}
+N 1500 340 1500 410 {lab=WBL}
+N 1500 340 1800 340 {lab=WBL}
+N 1500 440 1500 470 {lab=VSS}
+N 1500 470 1500 540 {lab=VSS}
+N 700 660 860 660 {lab=VDD}
+N 860 660 1120 660 {lab=VDD}
+N 1120 660 1500 660 {lab=VDD}
+N 700 1060 1120 1060 {lab=VSS}
+N 1120 1060 1230 1060 {lab=VSS}
+N 1230 1060 1500 1060 {lab=VSS}
+N 860 660 860 730 {lab=VDD}
+N 860 730 860 760 {lab=VDD}
+N 860 790 860 830 {lab=WBLB_DRIVE_B}
+N 860 830 1120 830 {lab=WBLB_DRIVE_B}
+N 1120 660 1120 730 {lab=VDD}
+N 1120 730 1120 760 {lab=VDD}
+N 1120 790 1120 830 {lab=WBLB_DRIVE_B}
+N 1120 830 1120 850 {lab=WBLB_DRIVE_B}
+N 1120 830 1300 830 {lab=WBLB_DRIVE_B}
+N 1300 830 1400 830 {lab=WBLB_DRIVE_B}
+N 1120 880 1230 880 {lab=VSS}
+N 1230 880 1230 1060 {lab=VSS}
+N 1120 910 1120 930 {lab=#net8}
+N 1120 960 1120 990 {lab=VSS}
+N 1120 990 1120 1060 {lab=VSS}
+N 1460 760 1400 760 {lab=WBLB_DRIVE_B}
+N 1400 760 1400 830 {lab=WBLB_DRIVE_B}
+N 1400 830 1400 960 {lab=WBLB_DRIVE_B}
+N 1400 960 1460 960 {lab=WBLB_DRIVE_B}
+N 1500 660 1500 730 {lab=VDD}
+N 1500 730 1500 760 {lab=VDD}
+N 1500 790 1500 860 {lab=WBLB}
+N 1500 860 1500 930 {lab=WBLB}
+N 1500 860 1800 860 {lab=WBLB}
+N 1500 960 1500 990 {lab=VSS}
+N 1500 990 1500 1060 {lab=VSS}
+C {devices/ipin.sym} 60 -240 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} 60 340 0 0 {name=p2 lab=WDE}
+C {devices/opin.sym} 1800 340 0 0 {name=p3 lab=WBL}
+C {devices/opin.sym} 1800 860 0 0 {name=p4 lab=WBLB}
+C {devices/iopin.sym} 60 -460 0 1 {name=p5 lab=VDD}
+C {devices/iopin.sym} 60 -20 0 1 {name=p6 lab=VSS}
+C {devices/lab_wire.sym} 680 -240 0 0 {name=l1 sig_type=std_logic lab=DATA_B}
+C {devices/lab_wire.sym} 1060 -240 0 0 {name=l2 sig_type=std_logic lab=DATA}
+C {devices/lab_wire.sym} 1300 310 0 0 {name=l20 sig_type=std_logic lab=WBL_DRIVE_B}
+C {devices/lab_wire.sym} 1300 830 0 0 {name=l21 sig_type=std_logic lab=WBLB_DRIVE_B}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l3 sig_type=std_logic lab=WDE}
+C {devices/lab_pin.sym} 380 -180 0 0 {name=l4 sig_type=std_logic lab=WDE_B}
+C {devices/lab_pin.sym} 1240 -300 0 0 {name=l5 sig_type=std_logic lab=WDE_B}
+C {devices/lab_pin.sym} 1240 -180 0 0 {name=l6 sig_type=std_logic lab=WDE}
+C {devices/lab_pin.sym} 520 340 0 1 {name=l7 sig_type=std_logic lab=WDE_B}
+C {devices/lab_pin.sym} 200 140 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 540 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 240 0 0 {name=l10 sig_type=std_logic lab=WDE}
+C {devices/lab_pin.sym} 1080 240 0 0 {name=l11 sig_type=std_logic lab=DATA}
+C {devices/lab_pin.sym} 1080 360 0 0 {name=l12 sig_type=std_logic lab=DATA}
+C {devices/lab_pin.sym} 1080 440 0 0 {name=l13 sig_type=std_logic lab=WDE}
+C {devices/lab_pin.sym} 700 660 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 1060 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 760 0 0 {name=l16 sig_type=std_logic lab=WDE}
+C {devices/lab_pin.sym} 1080 760 0 0 {name=l17 sig_type=std_logic lab=DATA_B}
+C {devices/lab_pin.sym} 1080 880 0 0 {name=l18 sig_type=std_logic lab=DATA_B}
+C {devices/lab_pin.sym} 1080 960 0 0 {name=l19 sig_type=std_logic lab=WDE}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 240 0 0 {name=M1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 440 0 0 {name=M2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -380 0 0 {name=M3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -300 0 0 {name=M4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=M5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 -340 0 0 {name=M7
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -140 0 0 {name=M8
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 -380 0 0 {name=M9
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1260 -300 0 0 {name=M10
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -180 0 0 {name=M11
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -100 0 0 {name=M12
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 240 0 0 {name=M13
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 240 0 0 {name=M14
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 360 0 0 {name=M15
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 440 0 0 {name=M16
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1480 240 0 0 {name=M17
+W=3
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 440 0 0 {name=M18
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 760 0 0 {name=M19
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 760 0 0 {name=M20
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 880 0 0 {name=M21
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 960 0 0 {name=M22
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1480 760 0 0 {name=M23
+W=3
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 960 0 0 {name=M24
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}

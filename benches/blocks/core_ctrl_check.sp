@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------
 * core_ctrl_check.sp: buffer delays, interlock, idle and standby current
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.8
 .temp 27
 .option method=gear
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/spice/zapsram8_core_ctrl.spice
 .include ../../build/spice/zapsram8_wl_driver.spice
 .include ../../build/spice/zapsram8_decoder.spice

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------
 * ctrl_netlist.sp: synthesised controller on kit transistors
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/spice/zapsram8_ctrl.spice
 
 .param vdd=1.8

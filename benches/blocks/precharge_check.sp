@@ -6,14 +6,14 @@
 * Corner
 * ------------------------------------------------------------------
 * Edit the three lines together: ss 1.5 -40, ff 1.98 85, tt 1.8 27.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.5
 
 .include ../../build/spice/zapsram8_precharge.spice
 .include ../../build/spice/zapsram8_sense.spice
 .include ../../build/spice/zapsram8_bitcell.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------
 * Supplies

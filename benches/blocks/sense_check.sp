@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* sense_check.sp: sense trip point, output register and standby current
+* sense_check.sp: sense trip point, register, standby and idle current
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
@@ -7,12 +7,12 @@
 * ------------------------------------------------------------------
 * Edit the three lines together: tt 1.8 27, ss 1.5 -40, ff 1.98 85,
 * sf 1.5 -40, fs 1.5 85.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.5
 
 .include ../../build/spice/zapsram8_sense.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------
 * Supplies
@@ -21,14 +21,28 @@
 VDDONE  VDDONE  0  {vdd}
 VDDZERO VDDZERO 0  {vdd}
 VDDTRIP VDDTRIP 0  {vdd}
+VDDIDLE VDDIDLE 0  {vdd}
 VDDL    VDDL    0  {vdd}
 
 * ------------------------------------------------------------------
 * Trip point
 * ------------------------------------------------------------------
+* SAE is held high so that the header is on, as in a read.
 VTRIP   RBL_TRIP 0 0
-Xtrip   RBL_TRIP 0 Q_TRIP VDDTRIP 0 zapsram8_sense
+VENABLE SAE_TRIP 0 {vdd}
+Xtrip   RBL_TRIP SAE_TRIP Q_TRIP VDDTRIP 0 zapsram8_sense
 Ctrip   Q_TRIP   0 10f
+
+* ------------------------------------------------------------------
+* Idle
+* ------------------------------------------------------------------
+* RBL precharged and SAE low, the macro idle with its clock stopped. The
+* instance reads 0 in the four SAE pulses first, because the operating point
+* may leave its master latch at mid-rail and nothing else would resolve it.
+VHIGH    RBL_IDLE 0 {vdd}
+Xsaeidle SAE_IN   0 0 VDDL VDDL SAE_IDLE sky130_fd_sc_hd__buf_2
+Xidle    RBL_IDLE SAE_IDLE Q_IDLE VDDIDLE 0 zapsram8_sense
+Cidle    Q_IDLE   0 10f
 
 * ------------------------------------------------------------------
 * Read cycles through kit buffers
@@ -67,7 +81,7 @@ let half_now   = supply_now / 2
 set supply = "$&supply_now"
 set half   = "$&half_now"
 
-* trip point, RBL at which SO equals RBL
+* trip point, RBL at which SO equals RBL with SAE high
 dc VTRIP 0 $supply 1m
 meas dc v_trip when v(xtrip.so)=v(rbl_trip)
 let trip_ratio = v_trip / $supply
@@ -98,5 +112,10 @@ meas tran i_zero avg i(vddzero) from=900n to=1000n
 let i_standby_q1_na = -i_one * 1e9
 let i_standby_q0_na = -i_zero * 1e9
 print i_standby_q1_na i_standby_q0_na
+
+* idle, RBL at VDD, SAE low
+meas tran i_idle avg i(vddidle) from=900n to=1000n
+let i_idle_na = -i_idle * 1e9
+print i_idle_na
 .endc
 .end

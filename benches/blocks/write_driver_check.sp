@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------
 * Edit the three lines together: tt 1.8 27, ss 1.5 -40, ff 1.98 85,
 * sf 1.5 -40, fs 1.5 85.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.5
 
 .include ../../build/spice/zapsram8_write_driver.spice
 .include ../../build/spice/zapsram8_bitcell.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------
 * Supplies

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * cell_leakage.sp: one bitcell's standby current at ff, both data
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include ../../build/spice/zapsram8_bitcell.spice
 .temp 85
 .param vdd = 1.98

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * devices_off.sp: each device's off current at ff
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 85
 .param vdd = 1.98
 

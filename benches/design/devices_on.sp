@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * devices_on.sp: each device's on current at ss
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd = 1.5
 
