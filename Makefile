@@ -13,7 +13,7 @@ BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
 PATTERNS   := function_full function_corners read_access read_access_long write_time rbl_droop read_energy interlocks standby_leakage
 
-.PHONY: all netlists generated controller cosim stimulus check signoff test function devices blocks clean
+.PHONY: all netlists generated controller cosim stimulus check signoff test function devices blocks crossings clean
 
 all: netlists generated controller cosim stimulus
 
@@ -102,6 +102,15 @@ blocks: netlists controller cosim
 	cd benches/blocks && for deck in *.sp; do \
 	  echo "=== $$deck"; ngspice -b $$deck > ../../$(BUILD)/blocks/$${deck%.sp}.log 2>&1 || exit 1; \
 	done
+
+# Each block's shortest sign-off bench once, without mismatch, at the
+# crossings of the supply, temperature and process ranges. The results go
+# into doc/crossings.rst by hand, failures too.
+CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
+
+crossings: all
+	signoff sim benches/crossings/crossings.toml hold_margin read_margin write_margin interlocks \
+	  --corner $(CROSSINGS) --samples 0 -j $(SIGNOFF_JOBS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

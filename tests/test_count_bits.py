@@ -86,6 +86,40 @@ def test_clock_edge_count_in_both_directions():
     assert correct == 16 and gates["clock_edges"] == 0
 
 
+def with_precharge(waves, dips_ns=()):
+    """A precharge line held high, with 0.5 ns dips to VSS at given times."""
+    time = waves["time"]
+    level = np.full_like(time, VDD)
+    for start in dips_ns:
+        level[(time >= start * 1e-9) & (time < (start + 0.5) * 1e-9)] = 0.0
+    waves["xmacro.xcore.pre_n_i"] = level
+    return waves
+
+
+def test_precharge_in_a_deselected_cycle_withholds_the_figure():
+    checks = [check(10, 0xFFFF)]
+    deselected = dict(pattern(checks), deselected_windows=[[12, 16], [30, 34]])
+    clean = with_precharge(waves_for([0xFFFF, 0xFFFF], [5, 40]), dips_ns=[20])
+    correct, gates, _ = count_bits.score(clean, deselected, VDD)
+    assert correct == 16 and gates["precharge_in_deselect"] == 0
+    for dips in ([13], [31], [13, 31.5]):
+        correct, gates, _ = count_bits.score(with_precharge(waves_for([0xFFFF, 0xFFFF], [5, 40]), dips), deselected, VDD)
+        assert correct is None and gates["precharge_in_deselect"] == len(dips)
+
+
+def test_precharge_low_at_a_window_start_is_no_fall():
+    checks = [check(10, 0xFFFF)]
+    deselected = dict(pattern(checks), deselected_windows=[[12, 16]])
+    correct, gates, _ = count_bits.score(with_precharge(waves_for([0xFFFF, 0xFFFF], [5, 40]), dips_ns=[11.8]), deselected, VDD)
+    assert correct == 16 and gates["precharge_in_deselect"] == 0
+
+
+def test_deselected_windows_without_a_precharge_wave_fail():
+    deselected = dict(pattern([check(10, 0xFFFF)]), deselected_windows=[[12, 16]])
+    with pytest.raises(WaveError):
+        count_bits.score(waves_for([0xFFFF], [5]), deselected, VDD)
+
+
 # ------------------------------------------------------------------
 # Files and bad input
 # ------------------------------------------------------------------
