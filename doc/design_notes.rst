@@ -51,6 +51,39 @@ zapsram8 design notes
    delays IDLE and the release of the write bitlines. A 2.5 um pull-down
    brings it to 0.49 ns.
 
+1.8 Sense stages leaked through their lvt pull-ups when idle
+   With CEN low and the clock stopped, RBL is precharged, and the sense
+   stage's pfet_01v8_lvt 0.42/0.35 pull-up, though off, leaked about 370 nA
+   a column at ff into its on pull-down, 5.92 uA in all. A pfet_01v8_hvt
+   2/0.15 header in series, on only while SAE is high, brings a column to
+   0.27 nA and moves the trip point by at most 0.007 of VDD. An nfet_01v8
+   0.42/0.5 holds SO low while SAE is low, because SO would float with the
+   header off and RBL parked. The header's gate load slowed clock to Q at
+   ss from 0.39 to 0.46 ns until the SAE_B inverter's pull-up went from
+   1.26 to 2.1 um.
+
+1.9 Write replica delay far too long at ss
+   A first write replica delay of six inverters of 0.42/1.0 um took about
+   8 ns at ss, so a write did not end within its cycle, its DONE cleared
+   the next read's flop and the read was lost. Four inverters of 0.42/0.5
+   um give 0.65 to 2.0 ns over the five corners, still three to nine times
+   the slowest write.
+
+1.10 Read margin thin at ff
+   With the detector's output going straight to the DONE gates, the
+   replica's DONE rose only 6 ps after the read-1 column's SO reached 90%
+   of VDD in one of 30 samples at ff, and 18 ps after it at ff with high
+   res and cap. A wider detector pull-down (2 um, trip point 0.34 to 0.46
+   of VDD) and two long-channel inverters after it move DONE to 0.19 ns
+   after SO at ff, and read access at ss from 4.0 to about 4.4 ns.
+
+1.11 DONE pulsed when the replica bitline left park
+   The first detector gate took DONE from the detector and PARK_X, so while
+   a wake read released park, the still parked replica bitline raised DONE
+   for about 350 ps at tt until precharge lifted it. A rising edge inside
+   that pulse would have been dropped. DONE is now gated by the replica
+   read wordline, so it is high only in a read.
+
 2. Controller
 -------------
 
@@ -72,6 +105,12 @@ zapsram8 design notes
    ordering that holds the bitlines until every write wordline has fallen.
    WDE now follows the latched WEN, which reset moves only while IDLE is
    high.
+
+2.4 Park pulsed at the start of a short read
+   A read whose high phase ended before it reached its wordline left IDLE
+   high after CLK fell, so with the CEN pin already high for the next
+   deselected cycle the controller raised park for about 0.4 ns at ss.
+   Park now also waits for both access flops to be clear.
 
 3. Simulation and measurement
 -----------------------------
@@ -114,3 +153,18 @@ zapsram8 design notes
    macros side by side was killed at 6.6 GB while other benches ran. The
    bench now reruns one macro for each data pattern through alterparam, and
    sign-off runs at most seven simulations at once.
+
+3.7 Netlist measures are not seen by a control block
+   write_time first kept its measures in the netlist and tested them in a
+   control block, but ngspice gives a control block no vector of a netlist
+   measure and reran the parameter measures with an insertnumber error.
+   The measures now run in the control block, which reads each bench's
+   label times through .csparam lines that the pattern script writes.
+
+3.8 Interlock bench moved CEN after the clock fell
+   The first interlock bench ran its short read with a 1 ns high phase and
+   the usual 2 ns hold, so CEN for the deselected cycle arrived after CLK
+   had fallen and the precharge it then saw was legal. That read now holds
+   its inputs for 0.5 ns, which puts the deselect on the CEN pin before the
+   falling edge at every corner, as the 4 ns high phase does at ss.
+

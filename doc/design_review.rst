@@ -29,8 +29,8 @@ specification was eased.
        t_hold wrote it into the previous row.
      - Serious
      - Each write driver latches D while WDE is low and holds it while WDE
-       is high. The controller's input latches open only while CLK is low
-       and IDLE is high.
+       is high. The controller's input latches open while CLK is low, and
+       core_ctrl holds the decoder's address while IDLE is low (R20).
      - Every pattern launches inputs exactly t_hold (2 ns) after the rising
        edge. function_full and function_corners, see the results table.
    * - R2
@@ -105,8 +105,8 @@ specification was eased.
        falling, so WWL[0] could pulse with row 15's data on the bitlines.
      - Serious
      - The CEN latch is set at once. The WEN and A latches reset only while
-       IDLE is high, and WDE follows the latched WEN, so the bitlines stay
-       driven until the wordlines have fallen.
+       IDLE is high, and WDE is held after a write until IDLE rises, so the
+       bitlines stay driven until the wordlines have fallen.
      - function_corners resets the controller in a row 15 write, then reads
        word 0 (gate word0_after_reset).
    * - C2
@@ -124,3 +124,136 @@ specification was eased.
        inverse in ascending order, then reads every row.
      - tests/test_patterns.py replays the pattern on an ideal memory with
        aliased decoders and sees errors.
+
+2. Findings on the first cut and the self-timed change
+------------------------------------------------------
+
+The landed first cut was reviewed from its netlists and waveforms, which
+gave R11 to R17 and changed the architecture to self-timed access. The
+change was reviewed again, which gave R18 to R22. Each finding is listed
+below with its fix and the run that covers it. The figures named here are
+those of the sign-off run given in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R11
+     - SAE fell with CLK, so read access at ss was the 4 ns high phase plus
+       1.2 ns, and a weak read path did not move it.
+     - Serious
+     - A replica row and column, whose active replica cell discharges the
+       replica bitline into a detector in core_ctrl that trips below the
+       data sense trip point and raises DONE. core_ctrl ends SAE_I at the
+       root of its spine on DONE, and DONE clears the controller's read
+       flop.
+     - read_access_long (8 ns high phase, 12 ns period) at ss as the
+       project row read_access_long_high. read_margin with 30 samples at
+       every corner. Fixed.
+   * - R12
+     - With CEN low and the clock stopped the sense stages' lvt pull-ups
+       drew 5.92 uA at ff.
+     - Serious
+     - A pfet_01v8_hvt 2/0.15 header in series with the lvt pull-up, on
+       only while SAE is high, and an nfet_01v8 0.42/0.5 that holds SO low
+       while SAE is low.
+     - standby_leakage stops the clock high and low after a read, a write
+       and a deselected cycle, with CEN low through the read's stops, and
+       takes the worst. Fixed.
+   * - R13
+     - The write wordline rose before the write drivers, so every written
+       cell passed through Q = QB = 0.
+     - Serious
+     - WWL_EN_I waits for the replica column's WBLB_R, which a replica
+       write driver at the far end of the WDE_I spine drives high.
+     - write_time runs to the rising storage node and withholds its figure
+       if an unchanged write takes the high node below 80% of VDD.
+       write_margin with 30 samples at sf and fs. interlocks row
+       interlocks_write_wordline. Fixed.
+   * - R14
+     - Precharge was enabled by the condition that opens the CEN latch, so
+       it fell at the entry to a deselected cycle.
+     - Moderate
+     - In the low phase the controller precharges or parks only where the
+       CEN pin agrees with the CEN latch, and park also waits for the
+       access flops.
+     - function_full and function_corners count falls of PRE_N_I in each
+       deselected cycle's window (gate precharge_in_deselect). read_energy
+       follows its read with a read. interlocks row interlocks_deselect.
+       Fixed.
+   * - R15
+     - Precharge-off raced the read wordline at ff, and the control spines
+       and the controller's transistors had no parasitic load.
+     - Moderate
+     - RWL_EN_I waits for PRE_N_I through a long-channel NAND input. Each
+       spine carries 15 fF in the core's netlist, and the controller is
+       written flat at transistor level with junction areas.
+     - interlocks rows interlocks_read_wordline and
+       interlocks_precharge_after_idle with 30 samples at every corner.
+       Fixed.
+   * - R16
+     - precharge, sense, write_driver, wl_driver, core_ctrl and the decoder
+       were typed out by scripts as grids with net labels.
+     - Moderate
+     - The six blocks are xschem schematics with wires. The schematic
+       scripts are gone, and scripts/gen_core.py types out only the array
+       and the core's top level.
+     - Netgen compared each redrawn netlist with the previous one once.
+       precharge, write_driver, decoder and wl_driver matched uniquely.
+       sense differed only by the header, the SO hold device and their
+       node. core_ctrl, whose circuit changed, matched its new reference
+       netlist. Fixed.
+   * - R17
+     - The design decks named the kit's install path.
+     - Minor
+     - The design and block decks reach the kit through $PDK_ROOT, which
+       ngspice expands in .lib and .include lines.
+     - ``make devices`` and ``make blocks``. Fixed.
+   * - R18
+     - At ss a read's IDLE rises after CLK falls, while the CEN latch still
+       holds the read's CEN, so precharge started for about 1 ns before a
+       deselected cycle.
+     - Serious
+     - As R14, precharge in the low phase needs the CEN pin to agree with
+       the CEN latch.
+     - interlocks runs a read with a 1 ns high phase into a deselected
+       cycle at every corner, row interlocks_deselect. Fixed.
+   * - R19
+     - A clock stopped high after a write kept its wordline high.
+     - Moderate
+     - A write ends on DONE after the write replica delay, whatever CLK
+       does.
+     - standby_leakage stops the clock high after a write. write_margin
+       checks the delay against the flip under mismatch. Fixed.
+   * - R20
+     - Input latches enabled by CLK low and IDLE are a gated clock that
+       the flow would time only with a false input delay.
+     - Moderate
+     - The input latches open on CLK low alone, and core_ctrl holds the
+       decoder's address in latches that are transparent while IDLE is
+       high.
+     - interlocks row interlocks_address_hold. The flow's slack rows are
+       not built yet and stand in signoff/pending.
+   * - R21
+     - Resetting WEN and A whatever CLK does brought back C1, and the new
+       flop was not reset.
+     - Moderate
+     - WEN and A reset only while IDLE is high, and RST_N clears both
+       access flops.
+     - function_corners resets in a row 15 write (gate
+       word0_after_reset). interlocks row interlocks_reset. ctrl_reset is
+       not built yet and stands in signoff/pending.
+   * - R22
+     - An hvt or long sense pull-up puts the trip point outside 0.45 to
+       0.6 of VDD at sf or fs.
+     - Moderate
+     - The lvt pull-up stays, with the hvt header of R12 in series. The
+       header is 2 um wide and moves the trip point by at most 0.007 of
+       VDD.
+     - The sense block check prints the trip point at every corner, 0.471
+       to 0.568 of VDD. Fixed.

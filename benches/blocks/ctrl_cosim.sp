@@ -155,12 +155,13 @@ Cga1   addr1_gi  0 10f
 Cga2   addr2_gi  0 10f
 Cga3   addr3_gi  0 10f
 
-* Outputs on which RTL and netlist disagree, counted only in the settled
-* parts of each cycle: 1.5 ns to 1.9 ns, 3.6 ns to 3.9 ns and 5 ns to
-* 9.9 ns after its rising edge.
+* Outputs on which RTL and netlist disagree, counted only where both have
+* settled. The windows run 1.5 ns to 1.9 ns, 3.6 ns to 3.9 ns, 5 ns to
+* 6.9 ns and 7.6 ns to 9.9 ns after each rising edge, clear of the edges of
+* CLK, done, idle and RST_N and of the netlist's delay after them.
 Bphase   phase   0 V={(time - {period}*floor(time/{period})) * 1e9}
 Bwindow  window  0 V={(v(phase) > 1.5 && v(phase) < 1.9) || (v(phase) > 3.6 && v(phase) < 3.9)
-+                     || (v(phase) > 5 && v(phase) < 9.9)}
++                     || (v(phase) > 5 && v(phase) < 6.9) || (v(phase) > 7.6 && v(phase) < 9.9)}
 Bdiffer  differ  0 V={v(window) * ((v(pre_n) > {vdd/2}) != (v(pre_n_g) > {vdd/2}))
 +                   + v(window) * ((v(park) > {vdd/2}) != (v(park_g) > {vdd/2}))
 +                   + v(window) * ((v(rwl_en) > {vdd/2}) != (v(rwl_en_g) > {vdd/2}))
