@@ -263,16 +263,23 @@ C {devices/lab_wire.sym} 3500 170 0 0 {name=l14 sig_type=std_logic lab=WDE_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3700 80 0 0 {name=M27 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 330 0 0 {name=M28 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {6. Replica detector} 3000 440 0 0 0.3 0.3 {}
-T {Pull-up hvt 0.42/0.15 against 1.0/0.15. It trips
-at 0.35 to 0.49 of VDD over the five corners,
-below the data sense stage's 0.47 to 0.57, so it
-fires after the slowest data column. Hvt because
-its pull-up is off while the replica bitline is
-precharged.} 3350 560 0 0 0.2 0.2 {}
-T {0.84/0.84. A parked replica
-bitline gives no done.} 4030 735 0 0 0.2 0.2 {}
-N 3100 520 4010 520 {}
-N 3100 920 4010 920 {}
+T {Pull-up hvt 0.42/0.15 against 2.0/0.15. It trips
+at 0.34 to 0.46 of VDD over the five corners
+(0.39 at tt), below the data sense stage's 0.47
+to 0.57, so it fires after the slowest data
+column. Hvt because its pull-up is off while the
+replica bitline is precharged.} 3350 560 0 0 0.2 0.2 {}
+T {Hvt 0.84/0.3 over 0.42/0.3. Long
+channels add about 0.15 ns at ff,
+so done follows the slowest data
+SO by at least 0.18 ns there.} 3850 735 0 0 0.2 0.2 {}
+T {as the first stage} 4210 735 0 0 0.2 0.2 {}
+T {0.84/0.84. Done only while the
+replica read wordline is high, so
+releasing a parked replica bitline
+gives no done pulse.} 4750 735 0 0 0.2 0.2 {}
+N 3100 520 4730 520 {}
+N 3100 920 4730 920 {}
 N 3220 520 3220 570 {}
 N 3220 600 3330 600 {}
 N 3330 600 3330 520 {}
@@ -282,37 +289,61 @@ N 3330 850 3330 920 {}
 N 3220 880 3220 920 {}
 N 3180 600 3180 850 {}
 N 3040 690 3180 690 {}
-N 3220 690 3860 690 {}
+N 3220 690 3680 690 {}
 N 3720 520 3720 570 {}
 N 3720 600 3830 600 {}
 N 3830 600 3830 520 {}
-N 3720 630 3720 650 {}
-N 3720 650 3900 650 {}
-N 3900 520 3900 570 {}
-N 3900 600 4010 600 {}
-N 4010 600 4010 520 {}
-N 3900 630 3900 740 {}
-N 3900 800 3900 820 {}
-N 3900 880 3900 920 {}
-N 3900 770 4010 770 {}
-N 3900 850 4010 850 {}
-N 4010 770 4010 920 {}
-N 3860 600 3860 770 {}
+N 3720 630 3720 820 {}
+N 3720 850 3830 850 {}
+N 3830 850 3830 920 {}
+N 3720 880 3720 920 {}
 N 3680 600 3680 850 {}
-N 3680 850 3860 850 {}
-N 3640 780 3680 780 {}
-N 3900 690 4200 690 {}
+N 3720 690 4040 690 {}
+N 4080 520 4080 570 {}
+N 4080 600 4190 600 {}
+N 4190 600 4190 520 {}
+N 4080 630 4080 820 {}
+N 4080 850 4190 850 {}
+N 4190 850 4190 920 {}
+N 4080 880 4080 920 {}
+N 4040 600 4040 850 {}
+N 4080 690 4580 690 {}
+N 4440 520 4440 570 {}
+N 4440 600 4550 600 {}
+N 4550 600 4550 520 {}
+N 4440 630 4440 650 {}
+N 4440 650 4620 650 {}
+N 4620 520 4620 570 {}
+N 4620 600 4730 600 {}
+N 4730 600 4730 520 {}
+N 4620 630 4620 740 {}
+N 4620 800 4620 820 {}
+N 4620 880 4620 920 {}
+N 4620 770 4730 770 {}
+N 4620 850 4730 850 {}
+N 4730 770 4730 920 {}
+N 4580 600 4580 770 {}
+N 4400 600 4400 850 {}
+N 4400 850 4580 850 {}
+N 4360 780 4400 780 {}
+N 4620 690 4920 690 {}
 C {devices/lab_pin.sym} 3100 520 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3100 920 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 600 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 850 0 0 {name=M38 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 850 0 0 {name=M38 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 3500 690 0 0 {name=l17 sig_type=std_logic lab=DETECT}
-C {devices/lab_pin.sym} 3640 780 0 0 {name=l18 sig_type=std_logic lab=PARK_X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3880 600 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3700 600 0 0 {name=M40 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 770 0 0 {name=M41 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 850 0 0 {name=M42 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 690 0 1 {name=l19 sig_type=std_logic lab=READ_DONE_N}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3700 600 0 0 {name=M143 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 850 0 0 {name=M144 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 3970 690 0 0 {name=l74 sig_type=std_logic lab=DETECT_N}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4060 600 0 0 {name=M145 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 850 0 0 {name=M146 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 4330 690 0 0 {name=l75 sig_type=std_logic lab=DETECT_D}
+C {devices/lab_pin.sym} 4360 780 0 0 {name=l18 sig_type=std_logic lab=RWL_R}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4600 600 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4420 600 0 0 {name=M40 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 770 0 0 {name=M41 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 850 0 0 {name=M42 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4920 690 0 1 {name=l19 sig_type=std_logic lab=READ_DONE_N}
 T {Replica wordline driver and write wordline load} 0 1080 0 0 0.3 0.3 {}
 T {Replica row driver, SEL tied to VDD} 360 1160 0 0 0.2 0.2 {}
 T {34 write access gates 0.42/0.15, as on a row of 17 cells} 700 1235 0 0 0.2 0.2 {}
