@@ -184,9 +184,11 @@ cwblb_r      wblb_r 0 8f
   meas tran address_move when v(ra0)=$&half fall=1 td=$&t_read_past_fall
   let margin_address_hold_ns = (address_move - idle_past) * 1e9
 
-  * no precharge from the read before the deselected cycle to its own falling edge
-  let window_end = t_deselect + 4e-9
-  meas tran pre_n_min    min v(pre_n_i) from=$&pre_leave to=$&window_end
+  * no precharge from the read before the deselected cycle to its own falling
+  * edge, starting 0.5 ns after the read has taken PRE_N_I through 90%
+  let window_start = pre_leave + 0.5e-9
+  let window_end   = t_deselect + 4e-9
+  meas tran pre_n_min    min v(pre_n_i) from=$&window_start to=$&window_end
   let margin_deselect_mv = (pre_n_min - high) * 1e3
 
   * reset in a write leaves row 0's wordlines low

@@ -84,6 +84,16 @@ zapsram8 design notes
    that pulse would have been dropped. DONE is now gated by the replica
    read wordline, so it is high only in a read.
 
+1.12 A short high phase passed the next address
+   The core's address latches were transparent while IDLE was high. In two
+   of ten samples at ss the controller's flop raised RWL_EN only 0.2 ns
+   after a 1 ns high phase had ended, so the input latches reopened and
+   the next address reached the decoder before IDLE fell, and row 15's
+   read wordline pulsed and fell again. The latches now close as soon as
+   the controller raises RWL_EN or WWL_EN, through a NOR3 of IDLE_N and
+   the two enables, and the address hold margin in that case is 0.28 ns
+   or more.
+
 2. Controller
 -------------
 

@@ -235,8 +235,8 @@ those of the sign-off run given in the README's results table.
        the flow would time only with a false input delay.
      - Moderate
      - The input latches open on CLK low alone, and core_ctrl holds the
-       decoder's address in latches that are transparent while IDLE is
-       high.
+       decoder's address in latches that are transparent only while IDLE
+       is high and neither access enable is.
      - interlocks row interlocks_address_hold. The flow's slack rows are
        not built yet and stand in signoff/pending.
    * - R21

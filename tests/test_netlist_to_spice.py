@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "syn" / "netlist_to_spice.py"
 CASES = ROOT / "tests" / "cases"
-STAND_IN = CASES / "ctrl_kit.spice"
+STAND_IN = ROOT / "tests" / "fixtures" / "ctrl_kit.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Transistors of each kit cell in ctrl_tiny.json, counted in the kit's netlist

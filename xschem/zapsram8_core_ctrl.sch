@@ -725,10 +725,10 @@ pull-ups 3 in series, WWL_R next to the output.
 The wide WWL_R pull-down puts the trip point
 low, so IDLE_EARLY rises only once WWL_R is
 near VSS.} 810 2600 0 0 0.2 0.2 {}
-T {0.84/1.68 drives eight latch
-gates and the next stage} 1350 2700 0 0 0.2 0.2 {}
-T {0.84/1.68 drives eight latch
-gates and the IDLE port} 1750 2700 0 0 0.2 0.2 {}
+T {0.84/1.68 drives the address
+gate and the next stage} 1350 2700 0 0 0.2 0.2 {}
+T {0.84/1.68 drives the
+IDLE port} 1750 2700 0 0 0.2 0.2 {}
 N 200 2560 1730 2560 {}
 N 200 3060 1730 3060 {}
 N 680 2560 680 2610 {}
@@ -796,15 +796,77 @@ C {devices/lab_wire.sym} 1480 2870 0 0 {name=l45 sig_type=std_logic lab=IDLE_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 2640 0 0 {name=M101 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2980 0 0 {name=M102 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {9. Address hold, four identical bits} 2100 2440 0 0 0.3 0.3 {}
-T {Transparent while IDLE is
-high. Pfets 0.84, nfets 0.42} 2450 2585 0 0 0.2 0.2 {}
-T {Keeper, on while IDLE is low,
-0.42/0.42. The decoder keeps
+T {Transparent while ADDRESS_OPEN
+is high. Pfets 0.84, nfets 0.42} 2450 2585 0 0 0.2 0.2 {}
+T {Keeper, on while ADDRESS_OPEN
+is low, 0.42/0.42. The decoder keeps
 its row while an access runs
 into the low phase.} 2910 2585 0 0 0.2 0.2 {}
 T {0.84/1.68 drives the
 decoder's inputs and
 the spine} 3330 2585 0 0 0.2 0.2 {}
+T {Pull-ups hvt 1.26 in series, IDLE_N next to
+the output, pull-downs 0.42. The latches close
+as soon as the controller raises an access
+enable, before IDLE falls, so a short high
+phase cannot pass the next address.} 1210 3340 0 0 0.2 0.2 {}
+T {0.84/1.68 drives eight latch
+gates} 1750 3440 0 0 0.2 0.2 {}
+N 600 3300 1730 3300 {}
+N 600 3800 1730 3800 {}
+N 1080 3300 1080 3350 {}
+N 1080 3410 1080 3430 {}
+N 1080 3490 1080 3510 {}
+N 1080 3570 1080 3690 {}
+N 1080 3380 1190 3380 {}
+N 1080 3460 1190 3460 {}
+N 1080 3540 1190 3540 {}
+N 1190 3540 1190 3300 {}
+N 1080 3750 1080 3800 {}
+N 1080 3720 1190 3720 {}
+N 1190 3720 1190 3800 {}
+N 900 3750 900 3800 {}
+N 900 3720 1010 3720 {}
+N 1010 3720 1010 3800 {}
+N 720 3750 720 3800 {}
+N 720 3720 830 3720 {}
+N 830 3720 830 3800 {}
+N 720 3690 720 3650 {}
+N 720 3650 1080 3650 {}
+N 900 3690 900 3650 {}
+N 1040 3540 1040 3720 {}
+N 860 3460 860 3720 {}
+N 860 3460 1040 3460 {}
+N 680 3380 680 3720 {}
+N 680 3380 1040 3380 {}
+N 1000 3580 1040 3580 {}
+N 820 3580 860 3580 {}
+N 640 3580 680 3580 {}
+N 1080 3610 1580 3610 {}
+N 1620 3300 1620 3350 {}
+N 1620 3380 1730 3380 {}
+N 1730 3380 1730 3300 {}
+N 1620 3410 1620 3690 {}
+N 1620 3720 1730 3720 {}
+N 1730 3720 1730 3800 {}
+N 1620 3750 1620 3800 {}
+N 1580 3380 1580 3720 {}
+N 1620 3610 1840 3610 {}
+C {devices/lab_pin.sym} 600 3300 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 3800 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 3580 0 0 {name=l78 sig_type=std_logic lab=WWL_EN}
+C {devices/lab_pin.sym} 820 3580 0 0 {name=l79 sig_type=std_logic lab=RWL_EN}
+C {devices/lab_pin.sym} 1000 3580 0 0 {name=l80 sig_type=std_logic lab=IDLE_N}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 3380 0 0 {name=M147 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 3460 0 0 {name=M148 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 3540 0 0 {name=M149 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 3720 0 0 {name=M150 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 3720 0 0 {name=M151 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3720 0 0 {name=M152 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 1450 3610 0 0 {name=l81 sig_type=std_logic lab=ADDRESS_OPEN}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 3380 0 0 {name=M153 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3720 0 0 {name=M154 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 3610 0 1 {name=l82 sig_type=std_logic lab=ADDRESS_OPEN_N}
 N 2200 2560 3310 2560 {}
 N 2200 3020 3310 3020 {}
 N 2100 2790 2160 2790 {}
@@ -857,15 +919,15 @@ N 3440 2790 3440 3060 {}
 N 3440 3060 2620 3060 {}
 C {devices/lab_pin.sym} 2200 2560 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2200 3020 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2240 2720 0 0 {name=l48 sig_type=std_logic lab=IDLE_N}
-C {devices/lab_pin.sym} 2240 2860 0 0 {name=l49 sig_type=std_logic lab=IDLE}
+C {devices/lab_pin.sym} 2240 2720 0 0 {name=l48 sig_type=std_logic lab=ADDRESS_OPEN_N}
+C {devices/lab_pin.sym} 2240 2860 0 0 {name=l49 sig_type=std_logic lab=ADDRESS_OPEN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 2640 0 0 {name=M103 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 2720 0 0 {name=M104 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2860 0 0 {name=M105 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2940 0 0 {name=M106 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 2560 2790 0 0 {name=l50 sig_type=std_logic lab=A0_B}
-C {devices/lab_pin.sym} 2700 2720 0 0 {name=l51 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} 2700 2860 0 0 {name=l52 sig_type=std_logic lab=IDLE_N}
+C {devices/lab_pin.sym} 2700 2720 0 0 {name=l51 sig_type=std_logic lab=ADDRESS_OPEN}
+C {devices/lab_pin.sym} 2700 2860 0 0 {name=l52 sig_type=std_logic lab=ADDRESS_OPEN_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3180 2640 0 0 {name=M107 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 2940 0 0 {name=M108 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2760 2640 0 0 {name=M109 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -927,15 +989,15 @@ N 4760 2790 4760 3060 {}
 N 4760 3060 4160 3060 {}
 C {devices/lab_pin.sym} 3840 2560 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3840 3020 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3880 2720 0 0 {name=l55 sig_type=std_logic lab=IDLE_N}
-C {devices/lab_pin.sym} 3880 2860 0 0 {name=l56 sig_type=std_logic lab=IDLE}
+C {devices/lab_pin.sym} 3880 2720 0 0 {name=l55 sig_type=std_logic lab=ADDRESS_OPEN_N}
+C {devices/lab_pin.sym} 3880 2860 0 0 {name=l56 sig_type=std_logic lab=ADDRESS_OPEN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3940 2640 0 0 {name=M113 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3940 2720 0 0 {name=M114 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3940 2860 0 0 {name=M115 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3940 2940 0 0 {name=M116 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 4120 2790 0 0 {name=l57 sig_type=std_logic lab=A1_B}
-C {devices/lab_pin.sym} 4240 2720 0 0 {name=l58 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} 4240 2860 0 0 {name=l59 sig_type=std_logic lab=IDLE_N}
+C {devices/lab_pin.sym} 4240 2720 0 0 {name=l58 sig_type=std_logic lab=ADDRESS_OPEN}
+C {devices/lab_pin.sym} 4240 2860 0 0 {name=l59 sig_type=std_logic lab=ADDRESS_OPEN_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4560 2640 0 0 {name=M117 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4560 2940 0 0 {name=M118 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4300 2640 0 0 {name=M119 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -997,15 +1059,15 @@ N 3120 3530 3120 3800 {}
 N 3120 3800 2520 3800 {}
 C {devices/lab_pin.sym} 2200 3300 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2200 3760 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2240 3460 0 0 {name=l62 sig_type=std_logic lab=IDLE_N}
-C {devices/lab_pin.sym} 2240 3600 0 0 {name=l63 sig_type=std_logic lab=IDLE}
+C {devices/lab_pin.sym} 2240 3460 0 0 {name=l62 sig_type=std_logic lab=ADDRESS_OPEN_N}
+C {devices/lab_pin.sym} 2240 3600 0 0 {name=l63 sig_type=std_logic lab=ADDRESS_OPEN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 3380 0 0 {name=M123 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 3460 0 0 {name=M124 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 3600 0 0 {name=M125 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 3680 0 0 {name=M126 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 2480 3530 0 0 {name=l64 sig_type=std_logic lab=A2_B}
-C {devices/lab_pin.sym} 2600 3460 0 0 {name=l65 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} 2600 3600 0 0 {name=l66 sig_type=std_logic lab=IDLE_N}
+C {devices/lab_pin.sym} 2600 3460 0 0 {name=l65 sig_type=std_logic lab=ADDRESS_OPEN}
+C {devices/lab_pin.sym} 2600 3600 0 0 {name=l66 sig_type=std_logic lab=ADDRESS_OPEN_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2920 3380 0 0 {name=M127 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 3680 0 0 {name=M128 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2660 3380 0 0 {name=M129 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -1067,15 +1129,15 @@ N 4760 3530 4760 3800 {}
 N 4760 3800 4160 3800 {}
 C {devices/lab_pin.sym} 3840 3300 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3840 3760 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3880 3460 0 0 {name=l69 sig_type=std_logic lab=IDLE_N}
-C {devices/lab_pin.sym} 3880 3600 0 0 {name=l70 sig_type=std_logic lab=IDLE}
+C {devices/lab_pin.sym} 3880 3460 0 0 {name=l69 sig_type=std_logic lab=ADDRESS_OPEN_N}
+C {devices/lab_pin.sym} 3880 3600 0 0 {name=l70 sig_type=std_logic lab=ADDRESS_OPEN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3940 3380 0 0 {name=M133 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3940 3460 0 0 {name=M134 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3940 3600 0 0 {name=M135 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3940 3680 0 0 {name=M136 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 4120 3530 0 0 {name=l71 sig_type=std_logic lab=A3_B}
-C {devices/lab_pin.sym} 4240 3460 0 0 {name=l72 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} 4240 3600 0 0 {name=l73 sig_type=std_logic lab=IDLE_N}
+C {devices/lab_pin.sym} 4240 3460 0 0 {name=l72 sig_type=std_logic lab=ADDRESS_OPEN}
+C {devices/lab_pin.sym} 4240 3600 0 0 {name=l73 sig_type=std_logic lab=ADDRESS_OPEN_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4560 3380 0 0 {name=M137 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4560 3680 0 0 {name=M138 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4300 3380 0 0 {name=M139 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}

@@ -8,29 +8,38 @@ long-channel pull-ups, and the two-transistor read buffer is nfet_01v8_lvt.
 The read bitlines are parked at VSS whenever the macro is deselected, so the
 low-threshold read buffers leak nothing in standby.
 
-The core is transistor level: the bitcell array with its precharge row, a
-static 4-to-16 decoder with read and write wordline drivers, skewed-inverter
-sense stages with output registers, differential write drivers and the core's
-control buffers and interlocks. A synthesisable SystemVerilog controller
-latches the request and derives precharge, park, the wordline enables and
-sense enable from the clock. It is synthesised onto sky130_fd_sc_hd and
-simulated as kit-cell transistors.
+Every access starts at the rising edge of CLK and ends on its own. A read
+ends when a replica bitline, discharged by a replica cell that always
+stores 1, trips a detector that raises DONE, and sense enable is cut at the
+root of its spine. A write raises its wordline only once the far write
+driver has driven its pair, and ends after a write replica delay. Whatever
+the clock does next, every wordline ends low.
+
+The core is transistor level: the bitcell array with its replica row and
+column and its precharge row of 17, a static 4-to-16 decoder with read and
+write wordline drivers, skewed-inverter sense stages with output registers,
+differential write drivers, and core_ctrl with the control buffers,
+interlocks, replica detector, write replica delay and address hold. A
+synthesisable SystemVerilog controller latches the request and sets a read
+or write flop at the rising edge, which DONE clears. It is synthesised onto
+sky130_fd_sc_hd and simulated as the kit cells' transistors.
 
 ```
         CLK  CEN  WEN  RST_N  A[3:0]
          |    |    |     |      |
       +--v----v----v-----v------v--+
-      |  zapsram8_ctrl (SV)        |<------------------+
-      +--+----+----+----+----+---+-+                   |
-       pre_n park rwl_en sae wwl_en wde addr[3:0]     idle
-         |    |    |    |    |    |    |               |
- +-------v----v----v----v----v----v----v---------------------+
- |  zapsram8_core        core_ctrl (buffers, interlocks)     |
- |  decoder 4:16 --> wl_driver x16 --> RWL[15:0] WWL[15:0]   |
- |  array: 16 x 16 bitcell + precharge row                   |
- |  write_driver x16          sense x16 (skewed inv, latch)  |
- +----^---------------------------------------+--------------+
-      D[15:0]                                 Q[15:0]
+      |  zapsram8_ctrl (SV)        |<-------------+------+
+      +--+----+----+----+----+---+-+              |      |
+       pre_n park rwl_en sae wwl_en wde addr[3:0] done   idle
+         |    |    |    |    |    |    |          |      |
+ +-------v----v----v----v----v----v----v-----------------------+
+ |  zapsram8_core   core_ctrl (buffers, interlocks, replica det) |
+ |  decoder 4:16 --> wl_driver x16 --> RWL[15:0] WWL[15:0]      |
+ |  array: 16 x 16 bitcell, replica row and column,            |
+ |         precharge row of 17                                 |
+ |  write_driver x17          sense x16 (skewed inv, latch)     |
+ +----^------------------------------------------+-------------+
+      D[15:0]                                    Q[15:0]
 ```
 
 ## 1. Results
@@ -92,24 +101,27 @@ phase of up to 92 ns within the 30% limit.
 
 ## 2. Blocks
 
-Each block is one schematic, with the reasons for its sizes written beside
-its devices. The table below lists the device choices that set the figures
-above. The device deck of `make devices` gave the off currents behind them.
+Each block is one xschem schematic drawn with wires, with the reasons for
+its sizes written beside its devices. Only the array and the core's top
+level are typed out, by scripts/gen_core.py. The table below lists the
+device choices that set the figures above. The device deck of
+`make devices` gave the off currents behind them.
 
 | Block | Devices that matter |
 |---|---|
 | bitcell | Pull-ups pfet_01v8 0.42/0.35, which leak 7 pA at ff where a 0.42/0.15 leaks 3.7 nA. Pull-downs and write pair nfet_01v8 0.42/0.15. Read buffer two nfet_01v8_lvt 0.42/0.15, 124 uA each at ss |
+| replica cells | The bitcell with its storage tied. The active replica cell stores 1, the dummies store 0, and the replica row's write wordline is tied low |
 | precharge | pfet_01v8_hvt 1.5/0.15 precharge, nfet_01v8 0.42/0.15 park |
 | decoder | Two 2-to-4 predecoders of NAND2 and 16 NOR2 final gates, all pull-ups pfet_01v8_hvt |
 | wl_driver | NAND2 and inverter for each wordline. RWL driver pfet_01v8_hvt 4 um over nfet_01v8 1.5 um, WWL driver 6 um over 2.5 um |
-| sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5, trip point 0.47 to 0.57 of VDD. Master-slave register of clocked inverters that samples at the fall of SAE, Q buffer 2 um over 1 um |
-| write_driver | Clocked-inverter D latch closed while WDE is high, NAND2 gates and drivers pfet_01v8_hvt 3 um over nfet_01v8 1 um |
-| core_ctrl | Two-inverter buffers, break-before-make between precharge and park, replica read and write wordlines loaded with 16 and 32 cell gates, IDLE from a NOR3 of the replicas and SAE |
-| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtp_1 latches, 11 gates and a buffer, 178 um2 |
+| sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5 under a pfet_01v8_hvt 2/0.15 header that conducts only while SAE is high, trip point 0.47 to 0.57 of VDD. An nfet_01v8 0.42/0.5 holds SO low while SAE is low. Master-slave register of clocked inverters that samples at the fall of SAE, Q buffer 2 um over 1 um |
+| write_driver | Clocked-inverter D latch closed while WDE is high, NAND2 gates and drivers pfet_01v8_hvt 3 um over nfet_01v8 1 um. A seventeenth driver with D low drives the replica column |
+| core_ctrl | Break-before-make between precharge and park. RWL_EN_I waits for PRE_N_I and WWL_EN_I for the replica column's WBLB_R, each through a long-channel NAND input. Replica detector pfet_01v8_hvt 0.42/0.15 against nfet_01v8 2/0.15, trip point 0.34 to 0.46 of VDD, and two long-channel inverters. Write replica delay of four 0.42/0.5 inverters. SAE_I ends on DONE. IDLE from a NOR3 of the replica wordlines and SAE_I. Address latches transparent only while IDLE is high and no access enable is |
+| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtn_1 input latches, two dfrtp_1 access flops cleared by DONE, one dlxtn_1 that holds WDE until IDLE, 13 gates and a buffer, 248 um2, written flat as transistors with junction areas |
 
-Every peripheral PMOS that is off in standby is pfet_01v8_hvt. The sense
-stage's pfet_01v8_lvt pull-up is on in standby, where the read bitline is
-parked at VSS.
+Every peripheral PMOS that is off in standby or idle is pfet_01v8_hvt. The
+sense stage's pfet_01v8_lvt pull-up sits under its hvt header, so it leaks
+nothing while the read bitline is precharged.
 
 ## 3. Commands
 
@@ -125,7 +137,10 @@ signoff/:
     make test
 
 `make devices` prints each device's off current at ff and on current at ss,
-and one bitcell's standby current with either value stored.
+and one bitcell's standby current with either value stored. `make blocks`
+runs the block checks in benches/blocks. `make crossings` runs the short
+benches of every block once at the crossings of the ranges, and
+doc/crossings.rst records the results.
 
 ## 4. Tools
 
@@ -146,7 +161,8 @@ a tool is missing.
 | rtl/, syn/ | The controller, its co-simulation wrapper and its synthesis |
 | benches/ | The sign-off benches and their measurement scripts |
 | benches/blocks/, benches/design/ | Block checks and design runs, run by hand |
-| scripts/ | Generators of typed-out netlists, schematics and bench stimulus |
+| benches/crossings/ | The configuration of the crossing corners, read by `make crossings` alone |
+| scripts/ | Generators of the typed-out netlists and of the bench stimulus |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review and the design notes |
-| tests/ | Unit tests of the scripts, with their inputs in tests/cases |
+| doc/ | The design review, the design notes and the crossing runs |
+| tests/ | Unit tests of the scripts, with inputs written here in tests/cases, kit excerpts in tests/fixtures and the planted faults in tests/faults |
