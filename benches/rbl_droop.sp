@@ -19,8 +19,8 @@ vddio vddio 0 {vdd}
 * The sense instant is the fall of sae through 50% at the output
 * latches. Droop runs from the bitline's highest level after precharge
 * ends, which the precharge gate's rise couples a little above VDD, to
-* its level at the sense instant. The droop rate over the high phase
-* sets the longest clock high phase that keeps the droop within 30%.
+* its level at the sense instant, which the replica read sets whatever
+* the clock's high phase.
 .tran 0.05n {t_end} uic
 .meas tran t_sense     when v(xmacro.xcore.sae_i)={vdd/2} fall=1 td={t_read}
 .meas tran v_start     max v(xmacro.xcore.rbl15) from={t_read} to={t_read + 4n}
@@ -29,4 +29,3 @@ vddio vddio 0 {vdd}
 .meas tran droop_pct   param='(v_start - v_sense) / vdd * 100'
 .meas tran sense_after_clock_ns param='(t_sense - t_read) * 1e9'
 .meas tran droop_rate_mv_per_ns param='(v_start - v_sense) / (t_sense - t_read) * 1e-6'
-.meas tran longest_high_phase_ns param='0.3 * vdd / (droop_rate_mv_per_ns * 1e-3) - sense_after_clock_ns + 4'

@@ -131,8 +131,8 @@ every crossing, and the deselect and reset margins in millivolts.
 
 Both read columns returned the right bit at every crossing. The thinnest
 figures are the read margin at ff with high res and cap (0.189 ns) and the
-restart of precharge after IDLE at ff, 1.98 V, -40 C (0.197 ns). No block
-needed a change for the crossings.
+restart of precharge after IDLE at ff, 1.98 V, -40 C (0.197 ns). The final design
+needed no further change at the crossings.
 
 3. Earlier runs
 ---------------

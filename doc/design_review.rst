@@ -49,9 +49,10 @@ specification was eased.
      - Standby is CEN high through a low phase, with the clock then stopped
        at either level. Idle current with CEN low and the longest high
        phase are stated in the datasheet.
-     - standby_leakage stops the clock low and then high and prints
-       i_idle_ua. rbl_droop prints droop_rate_mv_per_ns and
-       longest_high_phase_ns.
+     - standby_leakage stops the clock low and then high, with CEN high
+       and with CEN low, and takes the worst. The self-timed read of R11
+       sets the sense instant whatever the high phase, and rbl_droop
+       prints the droop rate.
    * - R4
      - Standard-threshold peripheral pull-ups put the periphery at 0.4 to
        1.0 uA.

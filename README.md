@@ -45,22 +45,52 @@ sky130_fd_sc_hd and simulated as the kit cells' transistors.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/zapsram8.toml` that
-`make test` ran on a fresh clone of main on 2026-12-24, which ended in
-SIGNOFF OPEN with every measured row met. Every figure is from the
-schematics with estimated wire loads. None comes from an extracted layout
-yet, because the array is not drawn, so the rows that the specification
-sets on the extracted array are still open in `signoff/pending`.
+`.ci/run` ran through `make test` on a fresh clone of main at commit
+ddff425 on 2026-12-24, which ended in SIGNOFF OPEN with every measured row
+met, in 27 min 43 s on 8 cores. Every figure is from the schematics with
+estimated wire loads. None comes from an extracted layout yet, because the
+array is not drawn, so the rows that the specification sets on the
+extracted array are still open in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | function_full (bits) | at least 512 | 512 | | | | |
 | function_low_vdd, 1.35 V (bits, stretch) | at least 512 | 512 | | | | |
 | function_corners (bits, RTL controller in Icarus) | at least 32 | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | at most 8 | 4.64 | 5.21 | 4.53 | 5.10 | 4.86 |
-| write_time (ns) | at most 4 | 0.21 | 0.36 | 0.12 | 0.20 | 0.28 |
-| rbl_droop (%) | at most 30 | | | 1.45 | | |
-| standby_leakage (uA, stretch 0.5) | at most 1.5 | | | 0.026 | | |
-| read_energy (pJ) | at most 6 | 3.75 | | | | |
+| read_access (ns) | at most 8 | 2.26 | 4.55 | 1.83 | 3.96 | 3.25 |
+| read_access_long_high, 8 ns high phase (ns) | at most 8 | | 4.55 | | | |
+| write_time (ns) | at most 4 | 0.10 | 0.24 | 0.07 | 0.18 | 0.18 |
+| rbl_droop (%) | at most 30 | | | 2.46 | | |
+| standby_leakage (uA, stretch 0.5) | at most 1.5 | | | 0.056 | | |
+| read_energy (pJ) | at most 6 | 4.96 | | | | |
+
+Read access at ss is 4.5528 ns with the 4 ns high phase and 4.5534 ns with
+the 8 ns high phase, so the read no longer follows the clock. At ss it
+splits into 0.79 ns in the controller, 1.35 ns from RWL_EN to the read
+wordline through the precharge interlock and 0.29 ns on the bitline, and
+the sense instant falls 3.96 ns after the rising edge.
+
+The project's mismatch rows draw fixed-seed samples, and every sample must
+hold. The interlock bench runs 10 samples at each corner rather than 30,
+because it holds the controller and half the core and 30 samples a corner
+would take the sign-off run past 30 minutes. The table gives the least
+margin over all samples and where it fell.
+
+| Row | Samples | Least margin | Where |
+|---|---|---|---|
+| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.174 ns | ff |
+| read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.035 of VDD | fs |
+| read_margin_data, wrong bits | 30 at each corner | 0 | |
+| write_margin, later flip before DONE | 30 at sf and fs | 1.040 ns | fs |
+| interlocks_read_wordline | 10 at each corner | 0.237 ns | ff |
+| interlocks_precharge_after_idle | 10 at each corner | 0.202 ns | ff |
+| interlocks_write_wordline | 10 at each corner | 0.238 ns | ff |
+| interlocks_bitline_release | 10 at each corner | 0.518 ns | ff |
+| interlocks_park_after_idle | 10 at each corner | 0.367 ns | ff |
+| interlocks_park_overlap | 10 at each corner | 0.262 ns | ff |
+| interlocks_address_hold | 10 at each corner | 0.280 ns | ff |
+| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 143.5 mV | sf |
+| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.5 mV | fs |
 
 The hold margin rows run 40 fixed-seed mismatch samples of the bitcell at
 1.5 V. Mean less four sigma is the specification's figure, and the table
@@ -75,29 +105,26 @@ gives it with its parts.
 
 The model row and the controller's bench, reset test and flow rows are not
 built yet and stand in `signoff/pending` with the other open parts. CI
-prints that list.
+prints that list. The planted fault fault_idle_interlock, which lets the
+controller precharge without waiting for IDLE, was caught by the
+interlocks row.
 
-Standby leakage splits over the blocks as below, from the same run, with
-all zeros stored and the clock stopped low. The three data patterns differ
-by less than 0.01%.
+Standby leakage is the worst of six stops, each 1 us long, with the clock
+stopped high and then low after a read, a write and a deselected cycle, and
+of three data patterns. CEN stays low through the read's stops, which are
+the idle state with the read bitlines precharged. The worst was the clock
+stopped high after a write with all ones stored, 55.5 nA, and the
+deselected stops drew 25.6 to 33.6 nA. The worst stop splits over the
+blocks as below, from the same run.
 
-| Block | Standby current at ff, 1.98 V, 85 C (nA) |
+| Block | Current at ff, 1.98 V, 85 C (nA) |
 |---|---|
-| Bitcell array | 9.7 |
-| Precharge row | 0.5 |
-| Decoder and wordline drivers | 3.3 |
-| Sense stages and write drivers | 8.6 |
-| core_ctrl | 1.3 |
-| Controller | 2.1 |
-
-A clock stopped with CEN low is an idle state, not standby. The design run
-`signoff sim signoff/zapsram8.toml idle_current --corner ff` gave 5.95 uA
-there with a checkerboard stored, of which 5.92 uA is the sense stages'
-low-threshold pull-ups, which are off while the read bitlines are
-precharged. The rbl_droop run saw 29 mV of droop in the 4.4 ns from the
-rising edge to the sense instant at ff. Taken as a constant rate of
-6.5 mV/ns, which treats the whole drop as leakage, it allows a clock high
-phase of up to 92 ns within the 30% limit.
+| Bitcell array | 11.0 |
+| Precharge row, with the read stacks of stored ones on the precharged bitlines | 27.8 |
+| Decoder and wordline drivers | 2.0 |
+| Sense stages and write drivers | 9.3 |
+| core_ctrl | 1.6 |
+| Controller | 3.9 |
 
 ## 2. Blocks
 
