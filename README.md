@@ -132,7 +132,9 @@ Each block is one xschem schematic drawn with wires, with the reasons for
 its sizes written beside its devices. Only the array and the core's top
 level are typed out, by scripts/gen_core.py. The table below lists the
 device choices that set the figures above. The device deck of
-`make devices` gave the off currents behind them.
+`make devices` gave the off currents behind them, and the sense and
+core_ctrl trip points come from DC sweeps of their block decks, all on
+the schematic.
 
 | Block | Devices that matter |
 |---|---|
