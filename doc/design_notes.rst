@@ -178,3 +178,10 @@ zapsram8 design notes
    its inputs for 0.5 ns, which puts the deselect on the CEN pin before the
    falling edge at every corner, as the 4 ns high phase does at ss.
 
+3.9 Deselect margin measured on the precharge line's own rise
+   The interlock bench first took the lowest PRE_N_I from the moment the
+   read took it through 90% of VDD, so the window began on the rising edge
+   itself and the margin read 11.6 mV in one sample at tt, an artefact of
+   where the window started. The window now starts 0.5 ns later, and the
+   bound stays at 90% of VDD. The margin is then 143 mV or more.
+
