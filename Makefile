@@ -6,6 +6,7 @@ BUILD      := build
 SPICE      := $(BUILD)/spice
 XSCHEMRC   := xschem/xschemrc
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
@@ -13,9 +14,9 @@ BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
 PATTERNS   := function_full function_corners read_access read_access_long write_time rbl_droop read_energy interlocks standby_leakage
 
-.PHONY: all netlists generated controller cosim stimulus check signoff test function devices blocks crossings clean
+.PHONY: all netlists generated layout views controller cosim stimulus check signoff test function devices blocks crossings clean
 
-all: netlists generated controller cosim stimulus
+all: netlists generated layout controller cosim stimulus
 
 # ------------------------------------------------------------------
 # Schematics to SPICE
@@ -37,6 +38,24 @@ generated: $(BUILD)/generated/zapsram8_array.spice
 
 $(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $(BUILD)/generated
+
+# ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+# Magic loads a .mag it finds before drawing, so the folder starts empty.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/zapsram8_array.gds
+
+$(BUILD)/layout/zapsram8_array.gds: layout/zapsram8_array.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/zapsram8_array.tcl < /dev/null > magic.log 2>&1
+	@test -s $@
+
+# Views of the built layout for the README and the datasheet
+views: layout
+	$(PYTHON_EXE) layout/render_views.py $(BUILD)/layout/zapsram8_array.gds doc
 
 # ------------------------------------------------------------------
 # Controller
@@ -104,12 +123,13 @@ blocks: netlists controller cosim
 	done
 
 # Each block's shortest sign-off bench once, without mismatch, at the
-# crossings of the supply, temperature and process ranges. The results go
+# crossings of the supply, temperature and process ranges, with read
+# access and droop on the extracted array. The results go
 # into doc/crossings.rst by hand, failures too.
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
 
 crossings: all
-	signoff sim benches/crossings/crossings.toml hold_margin read_margin write_margin interlocks \
+	signoff sim benches/crossings/crossings.toml hold_margin read_margin write_margin interlocks read_access rbl_droop \
 	  --corner $(CROSSINGS) --samples 0 -j $(SIGNOFF_JOBS) --out $(BUILD)/crossings
 
 clean:

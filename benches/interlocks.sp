@@ -17,25 +17,26 @@ vddio vddio 0 {vdd}
 * Loads
 * ------------------------------------------------------------------
 * A data row's 16 cells as estimated gate and wire loads, 16 read-buffer
-* gates and 10 fF on RWL, 32 access gates and 10 fF on WWL. Its replica
-* column cell is drawn in full below.
+* gates and 14 fF on RWL, 32 access gates and 14 fF on WWL, the wire
+* as extracted from the drawn array. Its replica column cell is drawn in
+* full below.
 .subckt row_load SEL RWL_EN WWL_EN RWL WWL VDD VSS
 xdriver SEL RWL_EN WWL_EN RWL WWL VDD VSS zapsram8_wl_driver
-crwl    RWL VSS 26f
-cwwl    WWL VSS 42f
+crwl    RWL VSS 30f
+cwwl    WWL VSS 46f
 .ends row_load
 
 * A data column's sense stage, write driver and precharge, with its 16
-* cells' drains and wire as 25 fF on each bitline. The replica row's
+* cells' drains and the extracted wire as 32 fF on each bitline. The replica row's
 * dummy, which stores 0, is drawn in full.
 .subckt column_load PRE_N PARK SAE WDE D RWL_R Q VDD VSS
 xprecharge PRE_N PARK rbl VDD VSS zapsram8_precharge
 xsense     rbl SAE Q VDD VSS zapsram8_sense
 xwrite     D WDE wbl wblb VDD VSS zapsram8_write_driver
 xdummy     VSS RWL_R wbl wblb rbl VSS VDD VDD VSS zapsram8_bitcell
-crbl       rbl  VSS 25f
-cwbl       wbl  VSS 25f
-cwblb      wblb VSS 25f
+crbl       rbl  VSS 32f
+cwbl       wbl  VSS 32f
+cwblb      wblb VSS 32f
 cq         Q    VSS 10f
 .ends column_load
 

@@ -34,9 +34,10 @@ csae_i    sae_i    0 15f
 xrow15 vdd rwl_en_i 0 rwl15 wwl15 vdd 0 zapsram8_wl_driver
 
 * Fourteen data columns that are not drawn here load each read wordline
-* with their read-buffer gates, about 1 fF each, beside 10 fF of wire.
-crwl15 rwl15 0 24f
-crwl_r rwl_r 0 24f
+* with their read-buffer gates, about 1 fF each, beside the 14 fF of wire
+* that the drawn array's extraction gives a read wordline.
+crwl15 rwl15 0 28f
+crwl_r rwl_r 0 28f
 
 * ------------------------------------------------------------------
 * Columns
@@ -44,7 +45,7 @@ crwl_r rwl_r 0 24f
 * Column one reads 1 from row 15 over rows of zeros. Column zero reads 0
 * from row 15 while its fifteen other rows hold 1 and leak. The replica
 * column holds its dummies and the active replica cell. Each has the
-* replica row's cell and 8 fF of wire.
+* replica row's cell and 15 fF of wire, as extracted from the drawn array.
 .subckt data_column RWL15 RWL_R PRE_N PARK SAE Q VDD VSS
 xprecharge PRE_N PARK rbl VDD VSS zapsram8_precharge
 xsense     rbl SAE Q VDD VSS zapsram8_sense
@@ -65,7 +66,7 @@ xr13 VSS VSS VSS VSS rbl q13 qb13 VDD VSS zapsram8_bitcell
 xr14 VSS VSS VSS VSS rbl q14 qb14 VDD VSS zapsram8_bitcell
 xr15 VSS RWL15 VSS VSS rbl q15 qb15 VDD VSS zapsram8_bitcell
 xreplica_row VSS RWL_R VSS VSS rbl VSS VDD VDD VSS zapsram8_bitcell
-crbl rbl VSS 8f
+crbl rbl VSS 15f
 cq   Q   VSS 10f
 .ends data_column
 
@@ -90,7 +91,7 @@ xdummy13 0 0     0 0 rbl_r 0 vdd vdd 0 zapsram8_bitcell
 xdummy14 0 0     0 0 rbl_r 0 vdd vdd 0 zapsram8_bitcell
 xdummy15 0 rwl15 0 0 rbl_r 0 vdd vdd 0 zapsram8_bitcell
 xreplica 0 rwl_r 0 0 rbl_r vdd 0 vdd 0 zapsram8_bitcell
-crbl_r rbl_r 0 8f
+crbl_r rbl_r 0 15f
 
 * ------------------------------------------------------------------
 * Cell states

@@ -31,15 +31,17 @@ cwde_i    wde_i    0 15f
 xrow15 vdd 0 wwl_en_i rwl15 wwl15 vdd 0 zapsram8_wl_driver
 
 * Fourteen data columns that are not drawn here load the write wordline
-* with their access gates, about 1 fF each, beside 10 fF of wire.
-cwwl15 wwl15 0 38f
+* with their access gates, about 1 fF each, beside the 14 fF of wire
+* that the drawn array's extraction gives a write wordline.
+cwwl15 wwl15 0 42f
 
 * ------------------------------------------------------------------
 * Columns
 * ------------------------------------------------------------------
 * Column one writes 1 over a stored 0, column zero writes 0 over a
 * stored 1. Each bitline carries fifteen idle cells, the replica row's
-* cell and 8 fF of wire.
+* cell and the wire extracted from the drawn array, 13 fF on WBL and
+* 15 fF on WBLB.
 .subckt data_column D WDE WWL15 VDD VSS
 xwrite D WDE wbl wblb VDD VSS zapsram8_write_driver
 xr0  VSS VSS wbl wblb VSS VSS VDD VDD VSS zapsram8_bitcell
@@ -59,8 +61,8 @@ xr13 VSS VSS wbl wblb VSS VSS VDD VDD VSS zapsram8_bitcell
 xr14 VSS VSS wbl wblb VSS VSS VDD VDD VSS zapsram8_bitcell
 xr15 WWL15 VSS wbl wblb VSS q qb VDD VSS zapsram8_bitcell
 xreplica_row VSS VSS wbl wblb VSS VSS VDD VDD VSS zapsram8_bitcell
-cwbl  wbl  VSS 8f
-cwblb wblb VSS 8f
+cwbl  wbl  VSS 13f
+cwblb wblb VSS 15f
 .ends data_column
 
 xone  one wde_i wwl15 vdd 0 data_column
@@ -86,8 +88,8 @@ xdummy13 0     0 wbl_r wblb_r 0 0 vdd vdd 0 zapsram8_bitcell
 xdummy14 0     0 wbl_r wblb_r 0 0 vdd vdd 0 zapsram8_bitcell
 xdummy15 wwl15 0 wbl_r wblb_r 0 0 vdd vdd 0 zapsram8_bitcell
 xreplica 0     0 wbl_r wblb_r 0 vdd 0 vdd 0 zapsram8_bitcell
-cwbl_r   wbl_r  0 8f
-cwblb_r  wblb_r 0 8f
+cwbl_r   wbl_r  0 13f
+cwblb_r  wblb_r 0 15f
 
 * ------------------------------------------------------------------
 * Cell states

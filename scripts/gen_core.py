@@ -5,8 +5,9 @@
 """Writes zapsram8_array.spice and zapsram8_core.spice.
 
 Both are regular, so they are typed out here rather than drawn. The
-estimated wire loads stand in the array and on the control spines
-until they are drawn.
+array carries no wire loads, because the macro simulates its extracted
+layout; estimated loads stay on the core's control spines, which are
+not drawn.
 """
 
 import argparse
@@ -15,8 +16,6 @@ from pathlib import Path
 
 ROWS    = 16
 COLUMNS = 16
-WORDLINE_WIRE_FF = 10
-BITLINE_WIRE_FF  = 8
 SPINE_WIRE_FF    = 15
 
 
@@ -80,16 +79,6 @@ def array():
     lines.append(cell("r_rc_r", "VSS", "RWL_R", "WBL_R", "WBLB_R", "RBL_R", "VDD", "VSS"))
     lines.append("")
 
-    lines.append("* estimated wire loads, from a cell pitch of about 4 um by 3 um, until the array is drawn")
-    for row in range(ROWS):
-        lines.append(f"cwwl{row} WWL{row} VSS {WORDLINE_WIRE_FF}f")
-        lines.append(f"crwl{row} RWL{row} VSS {WORDLINE_WIRE_FF}f")
-    lines.append(f"crwl_r RWL_R VSS {WORDLINE_WIRE_FF}f")
-    for column in range(COLUMNS):
-        for line in ("WBL", "WBLB", "RBL"):
-            lines.append(f"c{line.lower()}{column} {line}{column} VSS {BITLINE_WIRE_FF}f")
-    for line in ("WBL", "WBLB", "RBL"):
-        lines.append(f"c{line.lower()}_r {line}_R VSS {BITLINE_WIRE_FF}f")
     lines.append(".ends zapsram8_array")
     return "\n".join(lines) + "\n"
 

@@ -324,89 +324,4 @@ xr_rc14 VSS RWL_R WBL14 WBLB14 RBL14 VSS VDD VDD VSS zapsram8_bitcell
 xr_rc15 VSS RWL_R WBL15 WBLB15 RBL15 VSS VDD VDD VSS zapsram8_bitcell
 xr_rc_r VSS RWL_R WBL_R WBLB_R RBL_R VDD VSS VDD VSS zapsram8_bitcell
 
-* estimated wire loads, from a cell pitch of about 4 um by 3 um, until the array is drawn
-cwwl0 WWL0 VSS 10f
-crwl0 RWL0 VSS 10f
-cwwl1 WWL1 VSS 10f
-crwl1 RWL1 VSS 10f
-cwwl2 WWL2 VSS 10f
-crwl2 RWL2 VSS 10f
-cwwl3 WWL3 VSS 10f
-crwl3 RWL3 VSS 10f
-cwwl4 WWL4 VSS 10f
-crwl4 RWL4 VSS 10f
-cwwl5 WWL5 VSS 10f
-crwl5 RWL5 VSS 10f
-cwwl6 WWL6 VSS 10f
-crwl6 RWL6 VSS 10f
-cwwl7 WWL7 VSS 10f
-crwl7 RWL7 VSS 10f
-cwwl8 WWL8 VSS 10f
-crwl8 RWL8 VSS 10f
-cwwl9 WWL9 VSS 10f
-crwl9 RWL9 VSS 10f
-cwwl10 WWL10 VSS 10f
-crwl10 RWL10 VSS 10f
-cwwl11 WWL11 VSS 10f
-crwl11 RWL11 VSS 10f
-cwwl12 WWL12 VSS 10f
-crwl12 RWL12 VSS 10f
-cwwl13 WWL13 VSS 10f
-crwl13 RWL13 VSS 10f
-cwwl14 WWL14 VSS 10f
-crwl14 RWL14 VSS 10f
-cwwl15 WWL15 VSS 10f
-crwl15 RWL15 VSS 10f
-crwl_r RWL_R VSS 10f
-cwbl0 WBL0 VSS 8f
-cwblb0 WBLB0 VSS 8f
-crbl0 RBL0 VSS 8f
-cwbl1 WBL1 VSS 8f
-cwblb1 WBLB1 VSS 8f
-crbl1 RBL1 VSS 8f
-cwbl2 WBL2 VSS 8f
-cwblb2 WBLB2 VSS 8f
-crbl2 RBL2 VSS 8f
-cwbl3 WBL3 VSS 8f
-cwblb3 WBLB3 VSS 8f
-crbl3 RBL3 VSS 8f
-cwbl4 WBL4 VSS 8f
-cwblb4 WBLB4 VSS 8f
-crbl4 RBL4 VSS 8f
-cwbl5 WBL5 VSS 8f
-cwblb5 WBLB5 VSS 8f
-crbl5 RBL5 VSS 8f
-cwbl6 WBL6 VSS 8f
-cwblb6 WBLB6 VSS 8f
-crbl6 RBL6 VSS 8f
-cwbl7 WBL7 VSS 8f
-cwblb7 WBLB7 VSS 8f
-crbl7 RBL7 VSS 8f
-cwbl8 WBL8 VSS 8f
-cwblb8 WBLB8 VSS 8f
-crbl8 RBL8 VSS 8f
-cwbl9 WBL9 VSS 8f
-cwblb9 WBLB9 VSS 8f
-crbl9 RBL9 VSS 8f
-cwbl10 WBL10 VSS 8f
-cwblb10 WBLB10 VSS 8f
-crbl10 RBL10 VSS 8f
-cwbl11 WBL11 VSS 8f
-cwblb11 WBLB11 VSS 8f
-crbl11 RBL11 VSS 8f
-cwbl12 WBL12 VSS 8f
-cwblb12 WBLB12 VSS 8f
-crbl12 RBL12 VSS 8f
-cwbl13 WBL13 VSS 8f
-cwblb13 WBLB13 VSS 8f
-crbl13 RBL13 VSS 8f
-cwbl14 WBL14 VSS 8f
-cwblb14 WBLB14 VSS 8f
-crbl14 RBL14 VSS 8f
-cwbl15 WBL15 VSS 8f
-cwblb15 WBLB15 VSS 8f
-crbl15 RBL15 VSS 8f
-cwbl_r WBL_R VSS 8f
-cwblb_r WBLB_R VSS 8f
-crbl_r RBL_R VSS 8f
 .ends zapsram8_array
