@@ -185,3 +185,28 @@ zapsram8 design notes
    where the window started. The window now starts 0.5 ns later, and the
    bound stays at 90% of VDD. The margin is then 143 mV or more.
 
+
+4. Layout
+---------
+
+4.1 Instances placed twice
+   The first array held 595 instances where 306 were drawn, and Magic's
+   DRC reported 24,000 overlaps, because ``load`` read the array saved by
+   the previous run and the script placed every cell again on top of it.
+   ``make layout`` now empties build/layout before Magic starts.
+
+4.2 Port labels fell onto space
+   Labels placed in the array over wires that belong to the cells below
+   it were moved to space, so no port or storage node kept its name. Each
+   label now sits on a 0.1 um square of its own layer inside the wire that
+   it names.
+
+4.3 Bitcell contacts too close
+   The first bitcell broke three rules of Magic's full deck. The latch's
+   VSS contact was 0.155 um from the Q gate contact in local interconnect
+   and now sits 0.085 um lower in its diffusion. The read wordline contact
+   was 0.205 um from the p-tap row, and licon.9 holds a poly contact 0.235
+   um from any p diffusion, taps too, so every layer above the tap row
+   moved up 0.03 um and the cell grew to 4.07 um. The precharge cell's
+   pull-up sat 0.15 um inside the end of its n-well, less than the 0.18 um
+   that the array's edge needs, and moved in by 0.03 um.

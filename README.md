@@ -152,7 +152,41 @@ Every peripheral PMOS that is off in standby or idle is pfet_01v8_hvt. The
 sense stage's pfet_01v8_lvt pull-up sits under its hvt header, so it leaks
 nothing while the read bitline is precharged.
 
-## 3. Commands
+## 3. Layout
+
+layout/zapsram8_array.tcl draws the array in Magic under the kit's
+ordinary logic rules: the bitcell, its two replica variants, the precharge
+cell, and the array with the replica column on its far side from the
+wordline drivers, the replica row on its far side from the sense stages
+and the precharge row of 17 above it. `make layout` writes
+build/layout/zapsram8_array.gds, and `make views` renders the two views
+below from it.
+
+The bitcell is 2.46 um wide and 4.07 um tall, 10.01 um2. Its write strip
+runs across the cell with the two pull-downs between the write pair, the
+pull-ups sit in an n-well shared with the row above, and the read stack
+lies under the Q side, on an extension of the Q gate. Rows mirror about
+their rails, so neighbouring rows share the p-tap row, the VSS rail, the
+n-well and its tap row, and every cell holds a share of both tap rows.
+Wordlines run in metal 1 and bitlines in metal 2. The replica cells are
+the bitcell with two pieces of local interconnect that tie its storage
+nodes. The precharge pull-up has an n-well of its own, because its body
+is VDD_PRE. VDD and VSS reach the rails through two metal 2 straps on the
+far side. The array with its straps covers 43.82 um by 73.07 um, 3,202
+um2, which is 12.5 um2 for each of the 256 data bits.
+
+![Array](doc/array_layout.png)
+
+![Bitcell](doc/bitcell_layout.png)
+
+signoff/array.toml signs off the array alone at tt, ss and ff: DRC in the
+kit's KLayout deck and in Magic's full rules, LVS against
+spice/zapsram8_array.spice, and the replica bitline's fall from the
+replica read wordline on the extracted netlist, which the read budget
+holds to 0.8 ns at ss. signoff/zapsram8.toml gives the array its layout,
+so every macro bench simulates the extracted array, capacitance only.
+
+## 4. Commands
 
 The main job writes a checkerboard and its inverse through all 256 bits at
 the typical corner and reads both back, printing bits_correct:
@@ -168,30 +202,33 @@ signoff/:
 `make devices` prints each device's off current at ff and on current at ss,
 and one bitcell's standby current with either value stored. `make blocks`
 runs the block checks in benches/blocks. `make crossings` runs the short
-benches of every block once at the crossings of the ranges, and
-doc/crossings.rst records the results.
+benches of every block, and read access and droop on the extracted array,
+once at the crossings of the ranges, and doc/crossings.rst records the
+results.
 
-## 4. Tools
+## 5. Tools
 
 The project needs `signoff`, the project's sign-off command, on PATH. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. The other tools
 are xschem, ngspice with d_cosim and Icarus Verilog, Yosys with read_slang,
-and the sky130A kit under PDK_ROOT. Python 3 with NumPy and pytest runs the
+Magic, Netgen and KLayout, and the sky130A kit under PDK_ROOT. Python 3 with NumPy and pytest runs the
 scripts and their tests. `.ci/run` installs the Python packages and fails if
 a tool is missing.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Block schematics, netlisted into build/spice by `make netlists` |
 | spice/ | The array and core netlists typed out by scripts/gen_core.py, and the macro wrapper |
+| layout/ | The Magic script that draws the array, and the script that renders its views |
 | rtl/, syn/ | The controller, its co-simulation wrapper and its synthesis |
 | benches/ | The sign-off benches and their measurement scripts |
+| benches/array/ | The array's own bench, read by signoff/array.toml |
 | benches/blocks/, benches/design/ | Block checks and design runs, run by hand |
 | benches/crossings/ | The configuration of the crossing corners, read by `make crossings` alone |
 | scripts/ | Generators of the typed-out netlists and of the bench stimulus |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review, the design notes and the crossing runs |
+| signoff/ | The sign-off configurations of the macro and the array, the locked limits and the pending list |
+| doc/ | The design review, the design notes, the crossing runs and the layout views |
 | tests/ | Unit tests of the scripts, with inputs written here in tests/cases, kit excerpts in tests/fixtures and the planted faults in tests/faults |
