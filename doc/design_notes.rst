@@ -186,6 +186,18 @@ zapsram8 design notes
    bound stays at 90% of VDD. The margin is then 143 mV or more.
 
 
+3.10 Sign-off run grew past 30 minutes with the extracted array
+   The extracted array adds 7,886 capacitors to every macro simulation,
+   and function_corners at tt took 337 s against 268 s on the schematic
+   when both ran side by side, so the sign-off run took 38 minutes on 8
+   cores. Three remedies were tried and none was taken. A 0.2 ns
+   transient step in place of 0.1 ns saved 6% of function_corners, and a
+   0.1 ns step in place of 0.05 ns moved the interlock margins at tt by
+   up to 29 ps, too much for margins of 0.2 ns. The heavy benches already save
+   only the nodes that they measure. An eighth worker does not fit,
+   because a macro simulation holds 2.8 GB, and at one reading during the
+   run seven workers held 19 of the machine's 23 GB.
+
 4. Layout
 ---------
 

@@ -18,8 +18,20 @@ set columns     16
 set rows        16
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
     paint $layer
+}
+
+# A tap row across the cell, with its contacts carried up to metal 1
+proc tap_row {tap contact bottom top positions} {
+    set low  [expr {($bottom + $top) / 2 - 0.085}]
+    set high [expr {$low + 0.17}]
+    rect $tap 0.2 $bottom 2.26 $top
+    rect li   0   $low    2.46 $high
+    foreach x $positions {
+        rect $contact $x $low [expr {$x + 0.17}] $high
+        rect mcon     $x $low [expr {$x + 0.17}] $high
+    }
 }
 
 # A label in the array needs paint of its own under it, so each one
@@ -46,18 +58,8 @@ load zapsram8_bitcell -silent
 
 # wells and taps
 rect nwell   0     3.07  2.46  4.38
-rect psd     0.2  -0.13  2.26  0.13
-rect nsd     0.2   3.94  2.26  4.20
-rect li      0    -0.085 2.46  0.085
-rect li      0     3.985 2.46  4.155
-foreach x {0.5 1.245 1.675} {
-    rect psc  $x -0.085 [expr {$x + 0.17}] 0.085
-    rect mcon $x -0.085 [expr {$x + 0.17}] 0.085
-}
-foreach x {0.5 1.145 1.79} {
-    rect nsc  $x 3.985 [expr {$x + 0.17}] 4.155
-    rect mcon $x 3.985 [expr {$x + 0.17}] 4.155
-}
+tap_row psd psc -0.13 0.13 {0.5 1.245 1.675}
+tap_row nsd nsc  3.94 4.20 {0.5 1.145 1.79}
 
 # diffusions: write strip, read strip, pull-up strip
 rect ndiff   0.135 1.695 2.325 2.115
@@ -165,19 +167,9 @@ save zapsram8_replica_active
 # because its body is VDD_PRE and the array's wells are VDD.
 load zapsram8_precharge -silent
 
-rect psd     0.2   0.46  2.26  0.72
-rect li      0     0.505 2.46  0.675
 rect nwell   0     2.01  2.46  3.58
-rect nsd     0.2   3.14  2.26  3.40
-rect li      0     3.185 2.46  3.355
-foreach x {0.35 0.815 1.8} {
-    rect psc  $x 0.505 [expr {$x + 0.17}] 0.675
-    rect mcon $x 0.505 [expr {$x + 0.17}] 0.675
-}
-foreach x {0.5 1.145 1.8} {
-    rect nsc  $x 3.185 [expr {$x + 0.17}] 3.355
-    rect mcon $x 3.185 [expr {$x + 0.17}] 3.355
-}
+tap_row psd psc  0.46 0.72 {0.35 0.815 1.8}
+tap_row nsd nsc  3.14 3.40 {0.5 1.145 1.8}
 
 # park nfet
 rect ndiff   0.69  0.99  1.11  1.67

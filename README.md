@@ -46,50 +46,63 @@ sky130_fd_sc_hd and simulated as the kit cells' transistors.
 
 The figures below come from the `signoff run signoff/zapsram8.toml` that
 `.ci/run` ran through `make test` on a fresh clone of main at commit
-ddff425 on 2026-12-24, which ended in SIGNOFF OPEN with every measured row
-met, in 27 min 43 s on 8 cores. Every figure is from the schematics with
-estimated wire loads. None comes from an extracted layout yet, because the
-array is not drawn, so the rows that the specification sets on the
-extracted array are still open in `signoff/pending`.
+faf3ccb on 2026-12-24, which ended in SIGNOFF OPEN with every measured row
+met, in 38 min 5 s on 8 cores. The same run's `signoff run
+signoff/array.toml` ended in SIGNOFF PASS. Every macro bench simulates the
+array extracted from its layout, capacitance only, with the other blocks
+as schematics with junction areas and estimated control spine loads. The
+column "Netlist" says which.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| function_full (bits) | at least 512 | 512 | | | | |
-| function_low_vdd, 1.35 V (bits, stretch) | at least 512 | 512 | | | | |
-| function_corners (bits, RTL controller in Icarus) | at least 32 | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | at most 8 | 2.26 | 4.55 | 1.83 | 3.96 | 3.25 |
-| read_access_long_high, 8 ns high phase (ns) | at most 8 | | 4.55 | | | |
-| write_time (ns) | at most 4 | 0.10 | 0.24 | 0.07 | 0.18 | 0.18 |
-| rbl_droop (%) | at most 30 | | | 2.46 | | |
-| standby_leakage (uA, stretch 0.5) | at most 1.5 | | | 0.056 | | |
-| read_energy (pJ) | at most 6 | 4.96 | | | | |
+| Row | Limit | Netlist | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| function_full (bits) | at least 512 | extracted array | 512 | | | | |
+| function_low_vdd, 1.35 V (bits, stretch) | at least 512 | extracted array | 512 | | | | |
+| function_corners (bits, RTL controller in Icarus) | at least 32 | extracted array | 32 | 32 | 32 | 32 | 32 |
+| read_access (ns) | at most 8 | extracted array | 2.33 | 4.72 | 1.88 | 4.09 | 3.38 |
+| read_access_long_high, 8 ns high phase (ns) | at most 8 | extracted array | | 4.72 | | | |
+| write_time (ns) | at most 4 | extracted array | 0.12 | 0.28 | 0.08 | 0.21 | 0.21 |
+| rbl_droop (%) | at most 30 | extracted array | | | 1.42 | | |
+| standby_leakage (uA, stretch 0.5) | at most 1.5 | extracted array | | | 0.059 | | |
+| read_energy (pJ) | at most 6 | extracted array | 5.32 | | | | |
+| replica_bitline_fall, array alone (ns) | at most 0.8 | extracted array | 0.20 | 0.34 | 0.16 | | |
 
-Read access at ss is 4.5528 ns with the 4 ns high phase and 4.5534 ns with
-the 8 ns high phase, so the read no longer follows the clock. At ss it
-splits into 0.79 ns in the controller, 1.35 ns from RWL_EN to the read
-wordline through the precharge interlock and 0.29 ns on the bitline, and
-the sense instant falls 3.96 ns after the rising edge.
+The last row is signoff/array.toml's, which runs the array alone at tt, ss
+and ff.
+
+Read access at ss is 4.7236 ns with the 4 ns high phase and 4.7239 ns with
+the 8 ns high phase, so the read does not follow the clock. At ss it
+splits into 0.79 ns in the controller, 1.40 ns from RWL_EN to the read
+wordline through the precharge interlock and 0.36 ns on the bitline, and
+the sense instant falls 4.13 ns after the rising edge. On the schematic
+with the wire loads estimated before the array was drawn, 8 fF on each
+bitline and 10 fF on each wordline, the same run on commit ddff425 gave
+4.55 ns for read access at ss, 0.238 ns for write time at ss, 2.46% for
+droop, 0.0555 uA for standby leakage and 4.96 pJ for read energy. The
+extraction gives a read bitline 14.9 fF of wire and a read wordline 13.5
+fF, so reads are slower and use more energy, and droop is smaller.
 
 The project's mismatch rows draw fixed-seed samples, and every sample must
-hold. The interlock bench runs 10 samples at each corner rather than 30,
-because it holds the controller and half the core and 30 samples a corner
-would take the sign-off run past 30 minutes. The table gives the least
-margin over all samples and where it fell.
+hold. These benches run schematics, with the wire capacitance that the
+array's extraction gives its wordlines and bitlines. The interlock bench
+runs 10 samples at each corner rather than 30, because it holds the
+controller and half the core, and 30 samples a corner would add about 18
+minutes to a sign-off run that already takes 38. The table gives the
+least margin over all samples and where it fell.
 
 | Row | Samples | Least margin | Where |
 |---|---|---|---|
-| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.174 ns | ff |
-| read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.035 of VDD | fs |
+| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.178 ns | ff |
+| read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.033 of VDD | fs |
 | read_margin_data, wrong bits | 30 at each corner | 0 | |
-| write_margin, later flip before DONE | 30 at sf and fs | 1.040 ns | fs |
-| interlocks_read_wordline | 10 at each corner | 0.237 ns | ff |
-| interlocks_precharge_after_idle | 10 at each corner | 0.202 ns | ff |
-| interlocks_write_wordline | 10 at each corner | 0.238 ns | ff |
-| interlocks_bitline_release | 10 at each corner | 0.518 ns | ff |
-| interlocks_park_after_idle | 10 at each corner | 0.367 ns | ff |
+| write_margin, later flip before DONE | 30 at sf and fs | 1.038 ns | fs |
+| interlocks_read_wordline | 10 at each corner | 0.242 ns | ff |
+| interlocks_precharge_after_idle | 10 at each corner | 0.201 ns | ff |
+| interlocks_write_wordline | 10 at each corner | 0.240 ns | ff |
+| interlocks_bitline_release | 10 at each corner | 0.505 ns | ff |
+| interlocks_park_after_idle | 10 at each corner | 0.371 ns | ff |
 | interlocks_park_overlap | 10 at each corner | 0.262 ns | ff |
-| interlocks_address_hold | 10 at each corner | 0.280 ns | ff |
-| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 143.5 mV | sf |
+| interlocks_address_hold | 10 at each corner | 0.282 ns | ff |
+| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 144.4 mV | sf |
 | interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.5 mV | fs |
 
 The hold margin rows run 40 fixed-seed mismatch samples of the bitcell at
@@ -107,24 +120,26 @@ The model row and the controller's bench, reset test and flow rows are not
 built yet and stand in `signoff/pending` with the other open parts. CI
 prints that list. The planted fault fault_idle_interlock, which lets the
 controller precharge without waiting for IDLE, was caught by the
-interlocks row.
+interlocks row, and fault_array_contact, which draws the bitcell's write
+bitline contact off the end of its diffusion, was caught by the array's
+DRC.
 
 Standby leakage is the worst of six stops, each 1 us long, with the clock
 stopped high and then low after a read, a write and a deselected cycle, and
 of three data patterns. CEN stays low through the read's stops, which are
 the idle state with the read bitlines precharged. The worst was the clock
-stopped high after a write with all ones stored, 55.5 nA, and the
-deselected stops drew 25.6 to 33.6 nA. The worst stop splits over the
+stopped high after a write with all ones stored, 58.7 nA, and the
+deselected stops drew 25.4 to 33.4 nA. The worst stop splits over the
 blocks as below, from the same run.
 
 | Block | Current at ff, 1.98 V, 85 C (nA) |
 |---|---|
-| Bitcell array | 11.0 |
-| Precharge row, with the read stacks of stored ones on the precharged bitlines | 27.8 |
-| Decoder and wordline drivers | 2.0 |
-| Sense stages and write drivers | 9.3 |
-| core_ctrl | 1.6 |
-| Controller | 3.9 |
+| Bitcell array | 13.7 |
+| Precharge row, with the read stacks of stored ones on the precharged bitlines | 26.8 |
+| Decoder and wordline drivers | 4.0 |
+| Sense stages and write drivers | 9.8 |
+| core_ctrl | 1.3 |
+| Controller | 3.1 |
 
 ## 2. Blocks
 
