@@ -27,8 +27,8 @@ cwwl    WWL VSS 46f
 .ends row_load
 
 * A data column's sense stage, write driver and precharge, with its 16
-* cells' drains and the extracted wire as 32 fF on each bitline. The replica row's
-* dummy, which stores 0, is drawn in full.
+* cells' drains and the extracted wire as 32 fF on each bitline. The
+* replica row's dummy, which stores 0, is drawn in full.
 .subckt column_load PRE_N PARK SAE WDE D RWL_R Q VDD VSS
 xprecharge PRE_N PARK rbl VDD VSS zapsram8_precharge
 xsense     rbl SAE Q VDD VSS zapsram8_sense

@@ -8,7 +8,6 @@ layer colours, for the datasheet and the README."""
 import argparse
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
 # Layers drawn in the views, by GDS layer and datatype

@@ -6,7 +6,6 @@
 
 drc off
 snap internal
-gds readonly false
 
 # ------------------------------------------------------------------
 # Pitches
@@ -265,27 +264,26 @@ set ceiling   [expr {$top + $pre_height}]
 rect m2 $vdd_left $bottom $vdd_right $ceiling
 rect m2 $vss_left $bottom $vss_right $ceiling
 
-proc strap_rail {y half right via_left via_right} {
+# A wire from the array's edge to a strap, with a via landing on it
+proc strap_rail {y half left right} {
     rect m1   $::edge [expr {$y - $half}] $right [expr {$y + $half}]
-    rect via1 $via_left [expr {$y - 0.13}] $via_right [expr {$y + 0.13}]
+    rect m1   [expr {$left + 0.14}] [expr {$y - 0.13}] [expr {$left + 0.46}] [expr {$y + 0.13}]
+    rect via1 [expr {$left + 0.17}] [expr {$y - 0.13}] [expr {$left + 0.43}] [expr {$y + 0.13}]
 }
 for {set row 0} {$row <= $rows + 1} {incr row} {
     set y [expr {$row * $height}]
     if {$row % 2} {
-        strap_rail $y 0.15 $vdd_right [expr {$vdd_left + 0.17}] [expr {$vdd_left + 0.43}]
+        strap_rail $y 0.15 $vdd_left $vdd_right
     } else {
-        strap_rail $y 0.15 $vss_right [expr {$vss_left + 0.17}] [expr {$vss_left + 0.43}]
+        strap_rail $y 0.15 $vss_left $vss_right
     }
 }
 
 # replica row write wordline held low
-set y [expr {$rows * $height + 1.42}]
-strap_rail $y 0.115 $vss_right [expr {$vss_left + 0.17}] [expr {$vss_left + 0.43}]
-rect m1 [expr {$vss_left + 0.14}] [expr {$y - 0.13}] [expr {$vss_left + 0.46}] [expr {$y + 0.13}]
+strap_rail [expr {$rows * $height + 1.42}] 0.115 $vss_left $vss_right
 
 # precharge row ground
-strap_rail [expr {$top + 0.59}] 0.15 $vss_right \
-    [expr {$vss_left + 0.17}] [expr {$vss_left + 0.43}]
+strap_rail [expr {$top + 0.59}] 0.15 $vss_left $vss_right
 
 # ------------------------------------------------------------------
 # Ports

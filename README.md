@@ -188,7 +188,8 @@ the bitcell with two pieces of local interconnect that tie its storage
 nodes. The precharge pull-up has an n-well of its own, because its body
 is VDD_PRE. VDD and VSS reach the rails through two metal 2 straps on the
 far side. The array with its straps covers 43.82 um by 73.07 um, 3,202
-um2, which is 12.5 um2 for each of the 256 data bits.
+um2 by the area figure of the array's sign-off in the run above, which is
+12.5 um2 for each of the 256 data bits.
 
 ![Array](doc/array_layout.png)
 
