@@ -48,7 +48,9 @@ The figures below come from the `signoff run signoff/zapsram8.toml` that
 `.ci/run` ran through `make test` on a fresh clone of main at commit
 faf3ccb on 2026-12-24, which ended in SIGNOFF OPEN with every measured row
 met, in 38 min 5 s on 8 cores. The same run's `signoff run
-signoff/array.toml` ended in SIGNOFF PASS. Every macro bench simulates the
+signoff/array.toml` ended in SIGNOFF PASS. A second such run at commit
+4f837a0, after the layout script's strap wires were drawn by one
+procedure, printed the same figures in 36 min 39 s. Every macro bench simulates the
 array extracted from its layout, capacitance only, with the other blocks
 as schematics with junction areas and estimated control spine loads. The
 column "Netlist" says which.
