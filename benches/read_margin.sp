@@ -120,13 +120,16 @@ crbl_r rbl_r 0 15f
 * done, which is earlier than the sense instant. The read-0 column's SO
 * must stay low through the sense instant under its fifteen leaking cells.
 .tran 0.01n 12n uic
-.save v(done) v(sae_i) v(xone.xsense.so) v(xzero.xsense.so) v(xone.rbl) v(rbl_r) v(q_one) v(q_zero)
+.save v(done) v(sae_i) v(xone.xsense.so) v(xzero.xsense.so) v(xone.rbl) v(rbl_r) v(rwl_r) v(q_one) v(q_zero)
 .meas tran so_settled     when v(xone.xsense.so)={0.9 * vdd} rise=1 td=5n
 .meas tran done_rise      when v(done)={vdd/2} rise=1 td=5n
 .meas tran sense_instant  when v(sae_i)={vdd/2} fall=1 td=5n
 .meas tran so_zero_peak   max v(xzero.xsense.so) from=5n to=11n
 .meas tran q_one_after    find v(q_one) at=11.5n
 .meas tran q_zero_after   find v(q_zero) at=11.5n
+.meas tran replica_wordline when v(rwl_r)={vdd/2} rise=1 td=5n
+.meas tran replica_bitline  when v(rbl_r)={vdd/2} fall=1 td=5n
 .meas tran margin_so_to_done_ns param='(done_rise - so_settled) * 1e9'
 .meas tran so_zero_peak_share   param='so_zero_peak / vdd'
 .meas tran q_read_errors        param='(q_one_after < 0.9 * vdd) + (q_zero_after > 0.1 * vdd)'
+.meas tran replica_fall_ns      param='(replica_bitline - replica_wordline) * 1e9'

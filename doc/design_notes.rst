@@ -122,6 +122,22 @@ zapsram8 design notes
    deselected cycle the controller raised park for about 0.4 ns at ss.
    Park now also waits for both access flops to be clear.
 
+2.5 Park unknown in reset with the clock low
+   The reset test found park unknown at the end of a reset with CLK held
+   low and CEN unknown. The CEN latch resets to the deselected state, but
+   the deselect term also reads the CEN pin while CLK is low, and an
+   unknown pin made it unknown. Reset now stands in for the pin in that
+   term, so park is high in reset at either clock level. With RST_N high
+   the logic is unchanged.
+
+2.6 Output delay of the flow's controls
+   A first constraint gave every control a 2.0 ns output delay, which has
+   no basis in the core, and the slow corner then failed by 0.2 ns from the
+   CEN latch to pre_n and park. pre_n and park now carry 1.0 ns, the
+   precharge row's time to restore a parked bitline at ss, and the enables
+   and address are due at the edge, because they act only through the
+   access flops after it.
+
 3. Simulation and measurement
 -----------------------------
 
@@ -197,6 +213,31 @@ zapsram8 design notes
    only the nodes that they measure. An eighth worker does not fit,
    because a macro simulation holds 2.8 GB, and at one reading during the
    run seven workers held 19 of the machine's 23 GB.
+
+3.11 Controller delay to pre_n read short in the model's block run
+   The first controller deck let idle fall 0.3 ns into each access. The
+   synthesised pre_n gate (o221ai) takes idle as one of its inputs, so
+   precharge ended through idle 0.69 ns after CLK at ss, while in the macro
+   idle falls only after the wordline and precharge ends through the read
+   flop 1.09 ns after CLK. The model then raised the read wordline 0.46 ns
+   early and read 11% fast at ss. The deck now lets idle fall 1.5 ns into
+   each access and runs a write before the read, as the critical read does,
+   and the model's error fell to 2.6% at ss.
+
+3.12 Model locked up after a reset in an access
+   The controller's bench found that a reset early in an access left done
+   high for good in the model, so no later access started. Each delay was a
+   transport assignment with separate rise and fall delays, and a pulse
+   shorter than their difference ended high. Every delay in the model is
+   now an inertial continuous assignment, which also gives each delayed
+   net its value at time zero.
+
+3.13 Clock waveform lost after global routing in the flow
+   The stock global-routing step writes its clock back with the period
+   alone, so every later step saw a 5 ns high phase and the setup slack
+   read -1.19 ns. A post-global-routing hook sources the constraints again.
+   The flow also chose delay cells as port buffers, which cost 1.6 ns at the
+   slow corner, and is now told to use buf_2.
 
 4. Layout
 ---------

@@ -88,9 +88,10 @@ module zapsram8_ctrl (
   // rises after CLK has fallen thus never precharges for a latch delay
   // before a deselected cycle. Park also waits for the access flops,
   // because idle is still high while a short high phase ends before the
-  // access has reached its wordline.
+  // access has reached its wordline. Reset stands in for the CEN pin, so
+  // that park is known in reset while CLK is low and CEN is unknown.
   assign selected   = ~cen_l & (CLK | ~CEN);
-  assign deselected =  cen_l & (CLK |  CEN);
+  assign deselected =  cen_l & (CLK |  CEN | ~RST_N);
 
   assign rwl_en = read_q;
   assign sae    = read_q;
