@@ -93,7 +93,9 @@ specification was eased.
      - Moderate
      - Every controller latch resets to the deselected state. Q is unknown
        until the first read.
-     - ctrl_reset, not built yet (listed in signoff/pending).
+     - ctrl_reset (row ctrl_reset), with CLK held high and held low. It
+       found park unknown in reset with the clock low (design note 2.5),
+       now fixed.
    * - R10
      - The read budget put 0.5 ns in the controller and ignored the sense
        instant.
@@ -238,8 +240,9 @@ those of the sign-off run given in the README's results table.
      - The input latches open on CLK low alone, and core_ctrl holds the
        decoder's address in latches that are transparent only while IDLE
        is high and neither access enable is.
-     - interlocks row interlocks_address_hold. The flow's slack rows are
-       not built yet and stand in signoff/pending.
+     - interlocks row interlocks_address_hold. ctrl_flow rows ctrl_route,
+       ctrl_setup_slack and ctrl_hold_slack, with done and idle at their
+       arrival times from block runs at ss and ff.
    * - R21
      - Resetting WEN and A whatever CLK does brought back C1, and the new
        flop was not reset.
@@ -247,8 +250,8 @@ those of the sign-off run given in the README's results table.
      - WEN and A reset only while IDLE is high, and RST_N clears both
        access flops.
      - function_corners resets in a row 15 write (gate
-       word0_after_reset). interlocks row interlocks_reset. ctrl_reset is
-       not built yet and stands in signoff/pending.
+       word0_after_reset). interlocks row interlocks_reset. ctrl_reset, and
+       ctrl_bench's resets in a read and in a write.
    * - R22
      - An hvt or long sense pull-up puts the trip point outside 0.45 to
        0.6 of VDD at sf or fs.
