@@ -20,15 +20,17 @@ vcore vcore 0 {vdd}
 * each rising edge. done and idle stand in for the core through kit
 * buffers. idle falls 1.5 ns into each access, after the enables, because
 * an early fall would end precharge through the idle term of pre_n's gate
-* rather than through the read flop, which is the macro's path.
+* rather than through the read flop, which is the macro's path. The first
+* read's done comes after CLK has fallen, as at ss with a short high
+* phase, so that sense enable is timed whichever clock phase raises it.
 vin_clk   in_clk   0 pwl(0 0 10n 0 10.1n {vdd} 14n {vdd} 14.1n 0 20n 0 20.1n {vdd} 24n {vdd} 24.1n 0
 +                        30n 0 30.1n {vdd} 34n {vdd} 34.1n 0 40n 0 40.1n {vdd} 44n {vdd} 44.1n 0)
 vin_cen   in_cen   0 pwl(0 {vdd} 5n {vdd} 5.1n 0 32n 0 32.1n {vdd})
 vin_wen   in_wen   0 pwl(0 {vdd} 5n {vdd} 5.1n 0 12n 0 12.1n {vdd})
 vin_rst_n in_rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
-vin_done  in_done  0 pwl(0 0 12n 0 12.1n {vdd} 13n {vdd} 13.1n 0 22.5n 0 22.6n {vdd} 23.5n {vdd} 23.6n 0
+vin_done  in_done  0 pwl(0 0 12n 0 12.1n {vdd} 13n {vdd} 13.1n 0 25n 0 25.1n {vdd} 26n {vdd} 26.1n 0
 +                        32.5n 0 32.6n {vdd} 33.5n {vdd} 33.6n 0)
-vin_idle  in_idle  0 pwl(0 {vdd} 11.5n {vdd} 11.6n 0 13.5n 0 13.6n {vdd} 21.5n {vdd} 21.6n 0 24n 0 24.1n {vdd}
+vin_idle  in_idle  0 pwl(0 {vdd} 11.5n {vdd} 11.6n 0 13.5n 0 13.6n {vdd} 21.5n {vdd} 21.6n 0 26.5n 0 26.6n {vdd}
 +                        31.5n {vdd} 31.6n 0 34n 0 34.1n {vdd})
 xbuffer_clk   in_clk   0 0 vddio vddio clk   sky130_fd_sc_hd__buf_2
 xbuffer_cen   in_cen   0 0 vddio vddio cen   sky130_fd_sc_hd__buf_2
@@ -66,11 +68,11 @@ xload pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 0 0 pre_n_i park_
   meas tran wwl_en_down  when v(wwl_en)=half fall=1 from=11n to=14n
   meas tran clk_read     when v(clk)=half rise=1 from=19n to=21n
   meas tran rwl_en_up    when v(rwl_en)=half rise=1 from=19n to=22n
-  meas tran sae_up       when v(sae)=half rise=1 from=19n to=22n
+  meas tran sae_up       when v(sae)=half rise=1 from=19n to=25.5n
   meas tran pre_n_up     when v(pre_n)=half rise=1 from=19n to=22n
-  meas tran done_read    when v(done)=half rise=1 from=22n to=24n
-  meas tran rwl_en_down  when v(rwl_en)=half fall=1 from=22n to=25n
-  meas tran sae_down     when v(sae)=half fall=1 from=22n to=25n
+  meas tran done_read    when v(done)=half rise=1 from=24.5n to=26n
+  meas tran rwl_en_down  when v(rwl_en)=half fall=1 from=24.5n to=27n
+  meas tran sae_down     when v(sae)=half fall=1 from=24.5n to=27n
   let ctrl_read_ns   = (rwl_en_up - clk_read) * 1e9
   let ctrl_sense_ns  = (sae_up - clk_read) * 1e9
   let ctrl_pre_ns    = (pre_n_up - clk_read) * 1e9
