@@ -14,7 +14,7 @@ BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
 PATTERNS   := function_full function_corners read_access read_access_long write_time rbl_droop read_energy interlocks standby_leakage
 
-.PHONY: all netlists generated layout views controller cosim stimulus check signoff test function devices blocks crossings clean
+.PHONY: all netlists generated layout views controller cosim stimulus check signoff test function devices blocks crossings curves clean
 
 all: netlists generated layout controller cosim stimulus
 
@@ -131,6 +131,23 @@ CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_hig
 crossings: all
 	signoff sim benches/crossings/crossings.toml hold_margin read_margin write_margin interlocks read_access rbl_droop \
 	  --corner $(CROSSINGS) --samples 0 -j $(SIGNOFF_JOBS) --out $(BUILD)/crossings
+
+# ------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------
+# Read access against VDD from the model, standby current against
+# temperature, the hold butterfly and the critical read's waveforms, as
+# PNGs in doc. plots.py needs matplotlib, which CI does not install.
+CURVES_JOBS ?= 5
+
+curves: all
+	signoff sim benches/curves/curves.toml model_curve --corner tt,ss,ff,sf,fs --at vdd=1.5,1.65,1.8,1.98 \
+	  --samples 0 -j $(CURVES_JOBS) --out $(BUILD)/curves/model
+	signoff sim signoff/zapsram8.toml standby_leakage --corner ff --at temp=-40,0,27,55,85 \
+	  -j $(CURVES_JOBS) --out $(BUILD)/curves/standby
+	signoff sim signoff/zapsram8.toml hold_margin --corner sf --samples 0 --out $(BUILD)/curves/hold
+	signoff sim signoff/zapsram8.toml read_access --corner tt --out $(BUILD)/curves/read
+	$(PYTHON) doc/plots.py $(BUILD)/curves doc
 
 clean:
 	rm -rf $(BUILD)
