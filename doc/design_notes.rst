@@ -212,7 +212,12 @@ zapsram8 design notes
    up to 29 ps, too much for margins of 0.2 ns. The heavy benches already save
    only the nodes that they measure. An eighth worker does not fit,
    because a macro simulation holds 2.8 GB, and at one reading during the
-   run seven workers held 19 of the machine's 23 GB.
+   run seven workers held 19 of the machine's 23 GB. The model bench, the
+   controller's bench, reset test and flow and two more planted faults
+   add about 50 CPU-minutes, and the run on commit b2f18c8 took 39
+   minutes. A run that shared the machine with other simulations lost
+   two macro simulations to the kernel's out-of-memory killer, so
+   nothing else should run beside CI.
 
 3.11 Controller delay to pre_n read short in the model's block run
    The first controller deck let idle fall 0.3 ns into each access. The

@@ -1,0 +1,344 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst: zapsram8 macro datasheet
+.. ------------------------------------------------------------------
+
+zapsram8 datasheet
+==================
+
+1. Description
+--------------
+
+zapsram8 is a 16-word by 16-bit static RAM hard macro in SKY130 for the
+retention memory of a battery-powered microcontroller. Every bit is a
+decoupled 8T cell. The latch and its write pair are nfet_01v8 and
+pfet_01v8 with long-channel pull-ups, and the two-transistor read buffer is
+nfet_01v8_lvt, so reads are fast while the stored data leaks little. The
+read bitlines are parked at VSS whenever the macro is deselected, so the
+low-threshold read buffers draw nothing in standby.
+
+Every access starts at the rising edge of CLK and ends on its own. A read
+ends when a replica bitline, discharged by a replica cell that always
+stores 1, trips its detector and raises done, which ends sense enable. A
+write raises its wordline once the far write driver has driven its pair
+and ends after a write replica delay. Whatever the clock does afterwards,
+every wordline ends low, so a clock stopped at either level is a retention
+state.
+
+The block diagram shows the synthesised controller over the transistor
+core.
+
+::
+
+        CLK  CEN  WEN  RST_N  A[3:0]
+         |    |    |     |      |
+      +--v----v----v-----v------v--+
+      |  zapsram8_ctrl (SV)        |<-------------+------+
+      +--+----+----+----+----+---+-+              |      |
+       pre_n park rwl_en sae wwl_en wde addr[3:0] done   idle
+         |    |    |    |    |    |    |          |      |
+ +-------v----v----v----v----v----v----v-----------------------+
+ |  zapsram8_core   core_ctrl (buffers, interlocks, replica det) |
+ |  decoder 4:16 --> wl_driver x16 --> RWL[15:0] WWL[15:0]      |
+ |  array: 16 x 16 bitcell, replica row and column,            |
+ |         precharge row of 17 (drawn)                         |
+ |  write_driver x17          sense x16 (skewed inv, latch)     |
+ +----^------------------------------------------+-------------+
+      D[15:0]                                    Q[15:0]
+
+Every figure below names the run that made it and whether it comes from
+the real-number model, the schematic or the extracted array. "CI run"
+means the `signoff run signoff/zapsram8.toml` that `.ci/run` ran on a fresh
+clone of main at commit b2f18c8 on 2026-12-24. In that run every macro bench simulates
+the array extracted from its layout (capacitance only) with the other
+blocks as schematics with junction areas, and the controller as its
+synthesised netlist over the kit cells' transistors.
+
+2. Pins
+-------
+
+The macro's pins are listed below.
+
+========== ========= ===== ====================================================
+Pin        Direction Width Function
+========== ========= ===== ====================================================
+CLK        input     1     Clock. An access starts at its rising edge
+CEN        input     1     Chip enable, active low. High parks the read bitlines
+WEN        input     1     Write enable, active low. High reads
+A          input     4     Word address
+D          input     16    Write data
+Q          output    16    Read data, held until the next read
+RST_N      input     1     Asynchronous reset, active low, forces the deselected state
+VDD, VSS   supply          Single supply
+========== ========= ===== ====================================================
+
+Q is unknown from power-up until the first read. RST_N clears both access
+flops and the CEN latch at once, and resets WEN and A once idle is high,
+so that a reset during a write cannot move the row of a falling wordline.
+The row written when a reset arrives may hold either word afterwards.
+
+3. Operating conditions
+-----------------------
+
+The macro is specified over the conditions below. Its corners are the
+kit's process corners at the supply and temperature that the limits give
+each of them.
+
+============ ======= ======= ===========
+Corner       Process VDD (V) Temperature
+============ ======= ======= ===========
+tt           tt      1.80    27 C
+ss           ss      1.50    -40 C
+ff           ff      1.98    85 C
+sf           sf      1.50    -40 C
+fs           fs      1.50    85 C
+============ ======= ======= ===========
+
+The supply range is 1.5 to 1.98 V and the temperature range -40 to 85 C.
+Each input is driven by a sky130_fd_sc_hd__buf_2 with 10 fF of wire, and
+each Q output drives 10 fF, in every bench.
+
+4. Timing
+---------
+
+4.1 Waveforms
+~~~~~~~~~~~~~
+
+Inputs are sampled at the rising edge of CLK. Q changes once in a read,
+after the access time, and holds until the next read.
+
+::
+
+              ___________                 ___________
+   CLK  _____|           |_______________|           |________
+             |<-- t_high ->|<-- t_low -->|
+        __ ___________________ ____________________________
+ A,WEN  __X___________________X____________________________
+       t_setup ->|   |<- t_hold
+        ______________________________________ ____________
+   Q    _________________ last read __________X_ new word __
+                 |<------------ t_access ---->|
+
+4.2 Parameters
+~~~~~~~~~~~~~~
+
+The timing parameters are given in the table below. Read access runs from
+CLK at 50% to Q within 10% of its final level, the slower of a read of 1
+after 0 and of 0 after 1, with row 15 and column 15, the farthest cell.
+The cycle is the slower of a read and a write, T = max(T_read, T_write), as
+in Eq. (5) of "SRAM Devices and Circuits Optimization toward Energy
+Efficiency in Multi-Vth CMOS", where each runs from CLK to idle, the point
+at which the macro can start the next access.
+
+============================== ======= ======= ======= ======= ======= ========================
+Parameter                      tt      ss      ff      sf      fs      Source
+============================== ======= ======= ======= ======= ======= ========================
+t_access, CLK to Q (ns)        2.334   4.724   1.885   4.084   3.376   extracted array
+t_access, model (ns)           2.296   4.607   1.834   3.973   3.321   model
+t_write, WWL to flip (ns)      0.117   0.281   0.084   0.209   0.207   extracted array
+T_read, CLK to idle (ns)       2.23    4.56    1.74    3.98    3.19    model
+T_write, CLK to idle (ns)      2.89    5.10    2.39    5.75    4.13    model
+T = max(T_read, T_write) (ns)  2.89    5.10    2.39    5.75    4.13    model
+t_setup, A, WEN, D (ns)        8.0     8.0     8.0     8.0     8.0     tested, extracted array
+t_setup, CEN after deselect    2.5     2.5     2.5     2.5     2.5     tested, extracted array
+t_hold (ns)                    2.0     2.0     2.0     2.0     2.0     tested, extracted array
+t_high, least (ns)             1.0     1.0     1.0     1.0     1.0     tested, extracted array
+t_low, least (ns)              6.0     4.0     6.0     6.0     6.0     tested, extracted array
+============================== ======= ======= ======= ======= ======= ========================
+
+The model's error in read access against the transistors is 1.6% at tt,
+2.5% at ss, 2.7% at ff, 2.7% at sf and 1.6% at fs, within the limit of 15%.
+The least low phase is 6 ns in every bench's 10 ns period, and 4 ns in
+read_access_long at ss, with an 8 ns high phase in a 12 ns period. The cycle figures give the time that an access
+occupies the macro, and every bench ran at a 10 ns period.
+
+Inputs were launched 2.0 ns after each rising edge in every bench, so
+t_setup was tested at 8.0 ns for A, WEN and D, and t_hold at 2.0 ns; a
+read with a 1.0 ns high phase whose inputs moved 0.5 ns after its edge
+(function_corners) passed at every corner. A read after a deselected cycle
+needs CEN low at least 2.5 ns before its edge, so that the parked bitlines
+are precharged; the wake read of function_corners tests exactly that. The
+read is self-timed, so the access does not follow the high phase: at ss it
+was 4.7236 ns with the 4 ns high phase and 4.7239 ns with an 8 ns one in
+the CI run. The controller's own timing after the stock OpenROAD flow on
+sky130hd, with done and idle at their arrival times from block runs at ss
+and ff and a 5% derate, is in section 9.
+
+5. Energy
+---------
+
+Energy per access is switching plus leakage, E = E_switching +
+E_leakage, as in Eq. (1) of "SRAM Devices and Circuits Optimization toward
+Energy Efficiency in Multi-Vth CMOS", with E_leakage = VDD I_standby T over
+the cycle T of section 4.2. The model takes the switching charge of each
+domain from block runs at the corner: a read of a word whose 16 bitlines
+all discharge, a read of zeros and a write, and the controller's charge in
+a read and a write. The table below gives the model's figures from the CI
+run's model bench.
+
+========= ============= ============== ============= ==============
+Corner    Read (pJ)     Write (pJ)     Leakage (pJ)  Cycle T (ns)
+========= ============= ============== ============= ==============
+tt        5.06          4.07           0.00002       2.89
+ss        3.32          2.68           0.00008       5.10
+ff        6.34          5.31           0.00012       2.39
+sf        3.24          2.61           0.00002       5.75
+fs        3.62          2.87           0.00007       4.13
+========= ============= ============== ============= ==============
+
+Read and write include the leakage column, which is the same for both
+because the cycle is the write's at every corner. The read's figure is
+for a word whose 16 bitlines all discharge. Each bitline that stays high
+saves one sixteenth of the difference between a read of ones and a read
+of zeros.
+
+The leakage share is about 10^-5 of the total at every corner, because the
+standby current is tens of nA and the cycle a few ns. The transistor bench
+read_energy, a word that discharges every bitline read after its inverse
+on the whole macro, gave 5.33 pJ at tt in the CI run against the
+limit of 6 pJ.
+
+6. Standby and idle current
+---------------------------
+
+Standby is CEN high through at least one low phase, with the clock then
+stopped at either level. Every wordline is then low, the read and write
+bitlines are at VSS, precharge is off and Q keeps the last read. The
+standby_leakage bench takes the worst of the clock stopped low and high
+after a read, a write and a deselected cycle, with all-zero, all-one and
+checkerboard data. Idle, a clock stopped with CEN low, keeps the read
+bitlines precharged and is held to the same limit.
+
+The worst stop in the CI run was the clock stopped high after a read
+with all ones stored, 55.2 nA at ff, 1.98 V, 85 C, against the limit of
+1.5 uA and the stretch goal of 0.5 uA (extracted array). That stop is the
+idle state, so the read stacks of stored ones leak onto the precharged
+bitlines. The deselected stops drew 25.4 to 33.2 nA. The worst stop splits
+over the blocks as below.
+
+================================================= ==========
+Block                                             Current (nA)
+================================================= ==========
+Bitcell array                                     10.9
+Precharge row, with the read stacks of ones       28.0
+Decoder and wordline drivers                      2.9
+Sense stages and write drivers                    8.6
+core_ctrl                                         1.5
+Controller                                        3.4
+================================================= ==========
+
+The curve below gives the worst stop, the idle stop and the parked stop
+with the clock low against temperature at ff, 1.98 V, from the
+standby_leakage bench (`make curves` on the sources of commit cb96cb4,
+extracted array). The worst stop falls from 55.2 nA at 85 C to 9.3 nA at
+-40 C, and the parked stop from 25.8 to 5.6 nA. The model's standby
+current, the sum of each block's leakage in the parked state from block
+runs, is 25.9 nA at ff, against 25.8 nA for the parked stop on
+transistors.
+
+.. image:: standby_temperature.png
+
+7. Hold margin
+--------------
+
+The hold margin is the side of the largest square inside the smaller lobe
+of the butterfly, with both transfer curves from the same cell instance,
+the access devices off and the bitlines at their standby levels. Over 40
+fixed-seed mismatch samples at 1.5 V the smallest mean less four sigma was
+350.8 mV, at sf and -40 C, against the limit of 150 mV (schematic,
+CI run).
+
+The butterfly below is the nominal cell at sf, 1.5 V, -40 C, whose margin
+is 494.5 mV (schematic, `make curves` on the sources of commit cb96cb4).
+
+.. image:: butterfly.png
+
+8. Read waveforms and supply
+----------------------------
+
+The figure shows the critical read at tt from the read_access bench on the
+extracted array: CLK, the read enable, the read wordline of row 15, the
+read bitline of column 15, sense enable at the far output latch and Q15,
+with the access of 2.33 ns marked (`make curves` on the sources of commit
+cb96cb4).
+
+.. image:: read_waveforms.png
+
+Read access falls as VDD rises at every corner. The curve below comes
+from the model, with its parameters from block runs at each corner and
+supply (`make curves` on the sources of commit cb96cb4). At 1.5 V the
+model gives 4.61 ns at ss and 2.80 ns at ff, and at 1.98 V 2.25 ns at ss
+and 1.83 ns at ff.
+
+.. image:: read_access_vdd.png
+
+9. Controller
+-------------
+
+The controller is rtl/zapsram8_ctrl.sv, synthesised onto
+sky130_fd_sc_hd. Its figures from the CI run are given below.
+
+============================================ ========== ==========
+Figure                                       Limit      CI run
+============================================ ========== ==========
+ctrl_bench failed checks, 2,202 cycles       0          0
+ctrl_reset unknown outputs                   0          0
+Routing violations after the stock flow      0          0
+Worst setup slack, slow and fast (ns)        at least 0 0.371
+Worst hold slack, slow and fast (ns)         at least 0 0.305
+done arrival, ss and ff (ns)                             3.62, 1.39
+idle arrival, ss latest and ff earliest (ns)             5.24, 0.61
+============================================ ========== ==========
+
+The flow runs CORNERS slow and fast with the ss_n40C_1v44 and ff_n40C_1v95
+Liberty and a 5% derate. done and idle enter as inputs at the arrival
+times that block runs give at ss, 1.5 V, -40 C (latest) and ff, 1.98 V,
+85 C (earliest). pre_n and park must settle 1.0 ns before the next rising
+edge, the precharge row's time to restore a parked bitline at ss. While
+the constraints were being written, two runs of the flow with the same
+inputs gave setup slacks 0.20 ns apart, and the cause was not found. The
+three runs with the final constraints, the last of them the CI run's,
+each gave 0.371 ns.
+
+The constraints leave two paths untimed by their structure. The write_tail
+latch is enabled by idle or the write flop rather than a clock, and its
+ordering (write bitlines held until idle rises) is the interlocks bench's
+bitline release. The end of an access from done through the flops' clear
+is not timed by OpenSTA, and is held by read_margin against the data
+columns and by interlocks for the orderings after it. ctrl_reset also
+lists six outputs that follow the unknown CEN and A pins once reset is
+released with CLK held low, because the request latches are then open;
+these are printed as follows_input and are not counted as unknown.
+
+10. Layout
+----------
+
+A Magic script draws the array under ordinary logic rules: the bitcell,
+its two replica variants, the 16 x 16 array mirrored in row pairs, the
+replica row and column on the far edges and the precharge row of 17 on
+the same column pitch. The bitcell is 2.46 um by 4.07 um (10.01 um2). The
+array with its supply straps is 43.82 um by 73.07 um, 3,201.9 um2 or
+12.5 um2 per data bit, clean in the kit's KLayout DRC deck and in Magic's
+full rules, and LVS-matched to its schematic (signoff/array.toml, CI
+run). The periphery and the controller are not drawn.
+
+.. image:: array_layout.png
+
+11. Multi-threshold read buffer
+-------------------------------
+
+The nfet_01v8_lvt read buffer left write time, not read-bitline leakage,
+as the limit. With the buffer in low threshold, the self-timed read ends
+before the self-timed write at every corner, so the write sets the cycle
+T of Eq. (5) of "SRAM Devices and Circuits Optimization toward Energy
+Efficiency in Multi-Vth CMOS": T_write exceeds T_read by 0.66 ns at tt,
+0.54 ns at ss, 0.65 ns at ff, 1.78 ns at sf and 0.94 ns at fs (model, CI
+run). The cell itself flips within 0.28 ns at ss (extracted array,
+against the 4 ns limit), but the write waits for the far write driver and
+ends after a write replica delay sized for the slowest write under
+mismatch, and those set T_write.
+
+Read-bitline leakage is far from its limits. Droop with fifteen leaking
+cells is 1.42% of VDD at ff, 1.98 V, 85 C against 30%, the bitlines are
+parked in standby so the read stacks draw nothing there, and the idle
+state's 55.2 nA, of which the precharge row with the read stacks of ones
+takes 28.0 nA, is 3.7% of the 1.5 uA limit (extracted array, CI run).

@@ -44,51 +44,67 @@ sky130_fd_sc_hd and simulated as the kit cells' transistors.
 
 ## 1. Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
+operating conditions, timing, energy, standby current, hold margin and
+layout with their curves.
+
 The figures below come from the `signoff run signoff/zapsram8.toml` that
 `.ci/run` ran through `make test` on a fresh clone of main at commit
-faf3ccb on 2026-12-24, which ended in SIGNOFF OPEN with every measured row
-met, in 38 min 5 s on 8 cores. The same run's `signoff run
-signoff/array.toml` ended in SIGNOFF PASS. A second such run at commit
-4f837a0, after the layout script's strap wires were drawn by one
-procedure, printed the same figures in 36 min 39 s. Every macro bench simulates the
-array extracted from its layout, capacitance only, with the other blocks
-as schematics with junction areas and estimated control spine loads. The
-column "Netlist" says which.
+b2f18c8 on 2026-12-24, which ended in SIGNOFF PASS in 39 min 1 s on 8
+cores, over the 30-minute target (design note 3.10). The same run's `signoff run signoff/array.toml` ended in SIGNOFF PASS. Every
+macro bench simulates the array extracted from its layout, capacitance
+only, with the other blocks as schematics with junction areas and
+estimated control spine loads. The column "Netlist" says which.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | function_full (bits) | at least 512 | extracted array | 512 | | | | |
 | function_low_vdd, 1.35 V (bits, stretch) | at least 512 | extracted array | 512 | | | | |
 | function_corners (bits, RTL controller in Icarus) | at least 32 | extracted array | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | at most 8 | extracted array | 2.33 | 4.72 | 1.88 | 4.09 | 3.38 |
+| read_access (ns) | at most 8 | extracted array | 2.33 | 4.72 | 1.88 | 4.08 | 3.38 |
 | read_access_long_high, 8 ns high phase (ns) | at most 8 | extracted array | | 4.72 | | | |
 | write_time (ns) | at most 4 | extracted array | 0.12 | 0.28 | 0.08 | 0.21 | 0.21 |
 | rbl_droop (%) | at most 30 | extracted array | | | 1.42 | | |
-| standby_leakage (uA, stretch 0.5) | at most 1.5 | extracted array | | | 0.059 | | |
-| read_energy (pJ) | at most 6 | extracted array | 5.32 | | | | |
+| standby_leakage (uA, stretch 0.5) | at most 1.5 | extracted array | | | 0.055 | | |
+| read_energy (pJ) | at most 6 | extracted array | 5.33 | | | | |
+| model_read_access, model against transistors (%) | at most 15 | model, extracted array | 1.6 | 2.5 | 2.7 | 2.7 | 1.6 |
+| replica_bitline_fall_schematic (ns) | at most 0.8 | schematic | 0.24 | 0.41 | 0.20 | 0.27 | 0.40 |
 | replica_bitline_fall, array alone (ns) | at most 0.8 | extracted array | 0.20 | 0.34 | 0.16 | | |
 
 The last row is signoff/array.toml's, which runs the array alone at tt, ss
 and ff.
 
-Read access at ss is 4.7236 ns with the 4 ns high phase and 4.7239 ns with
+The model row compares the real-number model (rtl/zapsram8_model.sv)
+with the transistors at each corner. The model bench runs the block decks
+of benches/model at the corner for the model's parameters, runs the
+model's critical reads in Icarus and runs the same reads on the
+transistor macro. The controller's rows come from its self-checking bench
+around the model, its reset test in Icarus and the stock OpenROAD flow on
+sky130hd (syn/ctrl_flow.py).
+
+| Row | Limit | Result |
+|---|---|---|
+| ctrl_bench, failed checks over 2,202 directed and seeded random cycles | 0 | 0 |
+| ctrl_reset, controller outputs unknown after reset with CLK held high and low | 0 | 0 |
+| ctrl_route, routing violations | 0 | 0 |
+| ctrl_setup_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.371 |
+| ctrl_hold_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.305 |
+
+The model reads 2.296, 4.607, 1.834, 3.973 and 3.321 ns at tt, ss, ff, sf
+and fs against the transistors' 2.334, 4.724, 1.885, 4.084 and 3.376 ns.
+
+Read access at ss is 4.7240 ns with the 4 ns high phase and 4.7244 ns with
 the 8 ns high phase, so the read does not follow the clock. At ss it
 splits into 0.79 ns in the controller, 1.40 ns from RWL_EN to the read
 wordline through the precharge interlock and 0.36 ns on the bitline, and
-the sense instant falls 4.13 ns after the rising edge. On the schematic
-with the wire loads estimated before the array was drawn, 8 fF on each
-bitline and 10 fF on each wordline, the same run on commit ddff425 gave
-4.55 ns for read access at ss, 0.238 ns for write time at ss, 2.46% for
-droop, 0.0555 uA for standby leakage and 4.96 pJ for read energy. The
-extraction gives a read bitline 14.9 fF of wire and a read wordline 13.5
-fF, so reads are slower and use more energy, and droop is smaller.
+the sense instant falls 4.13 ns after the rising edge.
 
 The project's mismatch rows draw fixed-seed samples, and every sample must
 hold. These benches run schematics, with the wire capacitance that the
 array's extraction gives its wordlines and bitlines. The interlock bench
 runs 10 samples at each corner rather than 30, because it holds the
 controller and half the core, and 30 samples a corner would add about 18
-minutes to a sign-off run that already takes 38. The table gives the
+minutes to a sign-off run that already takes 39. The table gives the
 least margin over all samples and where it fell.
 
 | Row | Samples | Least margin | Where |
@@ -97,14 +113,14 @@ least margin over all samples and where it fell.
 | read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.033 of VDD | fs |
 | read_margin_data, wrong bits | 30 at each corner | 0 | |
 | write_margin, later flip before DONE | 30 at sf and fs | 1.038 ns | fs |
-| interlocks_read_wordline | 10 at each corner | 0.242 ns | ff |
-| interlocks_precharge_after_idle | 10 at each corner | 0.201 ns | ff |
-| interlocks_write_wordline | 10 at each corner | 0.240 ns | ff |
-| interlocks_bitline_release | 10 at each corner | 0.505 ns | ff |
-| interlocks_park_after_idle | 10 at each corner | 0.371 ns | ff |
-| interlocks_park_overlap | 10 at each corner | 0.262 ns | ff |
-| interlocks_address_hold | 10 at each corner | 0.282 ns | ff |
-| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 144.4 mV | sf |
+| interlocks_read_wordline | 10 at each corner | 0.240 ns | ff |
+| interlocks_precharge_after_idle | 10 at each corner | 0.199 ns | ff |
+| interlocks_write_wordline | 10 at each corner | 0.239 ns | ff |
+| interlocks_bitline_release | 10 at each corner | 0.516 ns | ff |
+| interlocks_park_after_idle | 10 at each corner | 0.372 ns | ff |
+| interlocks_park_overlap | 10 at each corner | 0.238 ns | ff |
+| interlocks_address_hold | 10 at each corner | 0.279 ns | ff |
+| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 144.5 mV | sf |
 | interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.5 mV | fs |
 
 The hold margin rows run 40 fixed-seed mismatch samples of the bitcell at
@@ -118,30 +134,35 @@ gives it with its parts.
 | fs | -40 C | 662.2 | 23.2 | 569.6 |
 | fs | 85 C | 632.3 | 17.6 | 562.0 |
 
-The model row and the controller's bench, reset test and flow rows are not
-built yet and stand in `signoff/pending` with the other open parts. CI
-prints that list. The planted fault fault_idle_interlock, which lets the
-controller precharge without waiting for IDLE, was caught by the
-interlocks row, and fault_array_contact, which draws the bitcell's write
-bitline contact off the end of its diffusion, was caught by the array's
-DRC.
+Four planted faults were caught in the same run. fault_idle_interlock,
+which lets the controller precharge without waiting for IDLE, was caught
+by the interlocks row. fault_read_buffer, which types the bitcell's read
+wordline device 1.5 um long in place of 0.15 um, was caught by the
+schematic column's replica bitline row (0.95 ns against 0.8 at ss on a patched copy of commit c7c10fd), and it moves the
+model's read access from 4.61 to 5.16 ns at ss and from 2.30 to 2.77 ns at
+tt (model bench on a patched copy of commit c7c10fd). fault_sae_phase,
+which raises sense enable only in the low phase of CLK, was caught by
+ctrl_bench with 2,183 failed checks. fault_array_contact, which draws the
+bitcell's write bitline contact off the end of its diffusion, was caught
+by the array's DRC. CI prints `signoff/pending`, which holds no
+row of the specification.
 
 Standby leakage is the worst of six stops, each 1 us long, with the clock
 stopped high and then low after a read, a write and a deselected cycle, and
 of three data patterns. CEN stays low through the read's stops, which are
 the idle state with the read bitlines precharged. The worst was the clock
-stopped high after a write with all ones stored, 58.7 nA, and the
-deselected stops drew 25.4 to 33.4 nA. The worst stop splits over the
+stopped high after a read with all ones stored, 55.2 nA, and the
+deselected stops drew 25.4 to 33.2 nA. The worst stop splits over the
 blocks as below, from the same run.
 
 | Block | Current at ff, 1.98 V, 85 C (nA) |
 |---|---|
-| Bitcell array | 13.7 |
-| Precharge row, with the read stacks of stored ones on the precharged bitlines | 26.8 |
-| Decoder and wordline drivers | 4.0 |
-| Sense stages and write drivers | 9.8 |
-| core_ctrl | 1.3 |
-| Controller | 3.1 |
+| Bitcell array | 10.9 |
+| Precharge row, with the read stacks of stored ones on the precharged bitlines | 28.0 |
+| Decoder and wordline drivers | 2.9 |
+| Sense stages and write drivers | 8.6 |
+| core_ctrl | 1.5 |
+| Controller | 3.4 |
 
 ## 2. Blocks
 
@@ -163,7 +184,7 @@ the schematic.
 | sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5 under a pfet_01v8_hvt 2/0.15 header that conducts only while SAE is high, trip point 0.47 to 0.57 of VDD. An nfet_01v8 0.42/0.5 holds SO low while SAE is low. Master-slave register of clocked inverters that samples at the fall of SAE, Q buffer 2 um over 1 um |
 | write_driver | Clocked-inverter D latch closed while WDE is high, NAND2 gates and drivers pfet_01v8_hvt 3 um over nfet_01v8 1 um. A seventeenth driver with D low drives the replica column |
 | core_ctrl | Break-before-make between precharge and park. RWL_EN_I waits for PRE_N_I and WWL_EN_I for the replica column's WBLB_R, each through a long-channel NAND input. Replica detector pfet_01v8_hvt 0.42/0.15 against nfet_01v8 2/0.15, trip point 0.34 to 0.46 of VDD, and two long-channel inverters. Write replica delay of four 0.42/0.5 inverters. SAE_I ends on DONE. IDLE from a NOR3 of the replica wordlines and SAE_I. Address latches transparent only while IDLE is high and no access enable is |
-| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtn_1 input latches, two dfrtp_1 access flops cleared by DONE, one dlxtn_1 that holds WDE until IDLE, 13 gates and a buffer, 248 um2, written flat as transistors with junction areas |
+| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtn_1 input latches, two dfrtp_1 access flops cleared by DONE, one dlxtn_1 that holds WDE until IDLE, 13 gates and a buffer, 251 um2, written flat as transistors with junction areas |
 
 Every peripheral PMOS that is off in standby or idle is pfet_01v8_hvt. The
 sense stage's pfet_01v8_lvt pull-up sits under its hvt header, so it leaks
@@ -222,7 +243,9 @@ and one bitcell's standby current with either value stored. `make blocks`
 runs the block checks in benches/blocks. `make crossings` runs the short
 benches of every block, and read access and droop on the extracted array,
 once at the crossings of the ranges, and doc/crossings.rst records the
-results.
+results. `make curves` runs the model at every corner and supply, the
+standby bench against temperature, the hold bench and the critical read,
+and draws the datasheet's curves into doc/.
 
 ## 5. Tools
 
@@ -230,9 +253,11 @@ The project needs `signoff`, the project's sign-off command, on PATH. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. The other tools
 are xschem, ngspice with d_cosim and Icarus Verilog, Yosys with read_slang,
-Magic, Netgen and KLayout, and the sky130A kit under PDK_ROOT. Python 3 with NumPy and pytest runs the
-scripts and their tests. `.ci/run` installs the Python packages and fails if
-a tool is missing.
+Magic, Netgen and KLayout, OpenROAD with the OpenROAD flow scripts under
+FLOW_HOME, and the sky130A kit under PDK_ROOT. Python 3 with NumPy and
+pytest runs the scripts and their tests. `.ci/run` installs the Python
+packages and fails if a tool is missing. `make curves`, which CI does not
+run, also needs matplotlib.
 
 ## 6. Layout of the repository
 
@@ -241,12 +266,14 @@ a tool is missing.
 | xschem/ | Block schematics, netlisted into build/spice by `make netlists` |
 | spice/ | The array and core netlists typed out by scripts/gen_core.py, and the macro wrapper |
 | layout/ | The Magic script that draws the array, and the script that renders its views |
-| rtl/, syn/ | The controller, its co-simulation wrapper and its synthesis |
+| rtl/, syn/ | The controller, its co-simulation wrapper, the real-number macro model, the controller's synthesis and its OpenROAD flow script |
 | benches/ | The sign-off benches and their measurement scripts |
 | benches/array/ | The array's own bench, read by signoff/array.toml |
+| benches/model/, benches/ctrl/ | The model's block decks and critical reads, and the controller's bench and reset test |
+| benches/curves/ | The configuration of the datasheet's model sweep, read by `make curves` alone |
 | benches/blocks/, benches/design/ | Block checks and design runs, run by hand |
 | benches/crossings/ | The configuration of the crossing corners, read by `make crossings` alone |
-| scripts/ | Generators of the typed-out netlists and of the bench stimulus |
+| scripts/ | Generators of the typed-out netlists and of the bench stimulus, and the model's parameter extraction |
 | signoff/ | The sign-off configurations of the macro and the array, the locked limits and the pending list |
 | doc/ | The design review, the design notes, the crossing runs and the layout views |
 | tests/ | Unit tests of the scripts, with inputs written here in tests/cases, kit excerpts in tests/fixtures and the planted faults in tests/faults |
