@@ -43,19 +43,7 @@ def parameters_file(given, folder):
         if not path.is_file():
             raise BenchError(f"no parameter file {path}")
         return path
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"give --parameters, or run under signoff ({error})") from None
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no such file {path}")
-    blocks = folder / "blocks"
-    parameters = model_parameters.extract(blocks, header, netlist, vdd)
-    path = blocks / "parameters.txt"
-    model_parameters.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", "unknown"))
+    path, _ = model_parameters.signoff_parameters(folder)
     return path
 
 

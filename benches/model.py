@@ -5,6 +5,7 @@
 Icarus, and the same reads on transistors, at the corner signoff gives.
 --model-only leaves out the transistors, for the datasheet's sweeps."""
 
+import json
 import os
 import re
 import subprocess
@@ -90,7 +91,6 @@ def run_transistors(folder, header, netlist, vdd):
     (folder / "transistors.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"transistor read: ngspice exited {result.returncode}, see transistors.log")
-    import json
     pattern = json.loads(PATTERN.read_text())
     try:
         return access(read_waves(folder / "access.txt"), pattern["labels"], vdd, float(pattern["period_ns"]) * 1e-9)
@@ -114,15 +114,12 @@ def main(argv):
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     except (KeyError, ValueError) as error:
         print(f"model.py: run under signoff ({error})", file=sys.stderr)
         return 1
     try:
-        blocks = folder / "blocks"
-        parameters = model_parameters.extract(blocks, header, netlist, vdd)
-        model_parameters.write_parameters(blocks / "parameters.txt", parameters, corner)
-        model = run_model(folder, blocks / "parameters.txt")
+        path, parameters = model_parameters.signoff_parameters(folder)
+        model = run_model(folder, path)
         if not model_only:
             transistors = run_transistors(folder, header, netlist, vdd)
             error = error_pct(model["t_access_ns"], transistors["t_access_ns"])

@@ -244,6 +244,15 @@ zapsram8 design notes
    The flow also chose delay cells as port buffers, which cost 1.6 ns at the
    slow corner, and is now told to use buf_2.
 
+3.14 Planted sense-enable fault voided the controller's bench
+   Under fault_sae_phase the controller block run let done clear the read
+   flop before CLK fell, so sense enable never rose, its delay could not
+   be measured and ctrl_bench stopped with an error, which sign-off does
+   not count as a caught fault. The run now brings the first read's done
+   after CLK has fallen, as at ss with a short high phase, so sense
+   enable is timed whichever phase raises it, and ctrl_bench then
+   reported 2,183 failed checks under the fault.
+
 4. Layout
 ---------
 

@@ -216,6 +216,25 @@ def extract(folder, header, netlist, vdd):
     return derive(vdd, trip, table, controller, core, leakage)
 
 
+def signoff_parameters(folder):
+    """Block runs at the corner that signoff gives a command bench, written
+    into FOLDER/blocks. Returns the parameter file and the parameters."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise ParameterError(f"run under signoff ({error})") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ParameterError(f"no such file {path}")
+    blocks = folder / "blocks"
+    parameters = extract(blocks, header, netlist, vdd)
+    path = blocks / "parameters.txt"
+    write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", "unknown"))
+    return path, parameters
+
+
 def write_parameters(path, parameters, corner):
     lines = [f"# Model parameters at {corner}, written by scripts/model_parameters.py"]
     lines += [f"{name:<24} {value:.6g}" for name, value in parameters.items()]
