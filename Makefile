@@ -42,20 +42,25 @@ $(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
 # ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
-# Magic loads a .mag it finds before drawing, so the folder starts empty.
+# Each drawn block has a folder of its own, which starts empty because
+# Magic loads a .mag it finds before drawing.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN      := array
 
-layout: $(BUILD)/layout/zapsram8_array.gds
+layout: $(foreach block,$(DRAWN),$(BUILD)/layout/$(block)/zapsram8_$(block).gds)
 
-$(BUILD)/layout/zapsram8_array.gds: layout/zapsram8_array.tcl
-	rm -rf $(BUILD)/layout
-	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/zapsram8_array.tcl < /dev/null > magic.log 2>&1
-	@test -s $@
+define drawn_block
+$(BUILD)/layout/$(1)/zapsram8_$(1).gds: layout/zapsram8_$(1).tcl
+	rm -rf $(BUILD)/layout/$(1)
+	mkdir -p $(BUILD)/layout/$(1)
+	cd $(BUILD)/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/zapsram8_$(1).tcl < /dev/null > magic.log 2>&1
+	@test -s $$@
+endef
+$(foreach block,array rows columns,$(eval $(call drawn_block,$(block))))
 
 # Views of the built layout for the README and the datasheet
 views: layout
-	$(PYTHON_EXE) layout/render_views.py $(BUILD)/layout/zapsram8_array.gds doc
+	$(PYTHON_EXE) layout/render_views.py $(BUILD)/layout/array/zapsram8_array.gds doc
 
 # ------------------------------------------------------------------
 # Controller

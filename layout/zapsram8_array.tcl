@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # zapsram8_array.tcl: bitcell array, replicas and precharge row
 # ------------------------------------------------------------------
-# Run by `make layout` in build/layout with the kit's sky130A.magicrc.
+# Run by `make layout` in build/layout/array with the kit's sky130A.magicrc.
 # Coordinates are in microns on the 5 nm grid.
 
 drc off

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# gen_core.py: types out the array and core netlists
+# gen_core.py: types out the regular netlists of the core
 # ------------------------------------------------------------------
-"""Writes zapsram8_array.spice and zapsram8_core.spice.
+"""Writes the array, row slice, column slice and core netlists.
 
-Both are regular, so they are typed out here rather than drawn. The
-array carries no wire loads, because the macro simulates its extracted
-layout; estimated loads stay on the core's control spines, which are
-not drawn.
+Each is regular, so it is typed out here rather than drawn. The array
+and the slices carry no wire loads, because the macro simulates their
+extracted layouts; estimated loads stay on the control spines that no
+drawn block carries yet.
 """
 
 import argparse
@@ -84,6 +84,37 @@ def array():
 
 
 # ------------------------------------------------------------------
+# Row and column slices
+# ------------------------------------------------------------------
+def rows():
+    """Sixteen row slices. Row r takes predecoded line r % 4 of the low
+    address pair and r // 4 of the high pair."""
+    ports = bus("PL_N", 4) + bus("PH_N", 4) + ["RWL_EN", "WWL_EN"] + bus("RWL", ROWS) + bus("WWL", ROWS) + ["VDD", "VSS"]
+    lines = [banner("zapsram8_rows.spice", "sixteen row slices beside the array"),
+             wrap([".subckt", "zapsram8_rows"] + ports), ""]
+    for row in range(ROWS):
+        lines.append(f"xrow{row} PL_N{row % 4} PH_N{row // 4} RWL_EN WWL_EN RWL{row} WWL{row} VDD VSS zapsram8_row")
+    lines.append(".ends zapsram8_rows")
+    return "\n".join(lines) + "\n"
+
+
+def columns():
+    """Sixteen data column slices and the replica column's slice, which
+    holds the replica detector in place of a sense stage."""
+    ports = (bus("RBL", COLUMNS) + ["RBL_R"] + bus("WBL", COLUMNS) + bus("WBLB", COLUMNS) + ["WBL_R", "WBLB_R"]
+             + bus("D", COLUMNS) + bus("Q", COLUMNS) + ["SAE", "WDE", "DETECT", "VDD", "VSS"])
+    lines = [banner("zapsram8_columns.spice", "sixteen column slices and the replica slice"),
+             wrap([".subckt", "zapsram8_columns"] + ports), ""]
+    for column in range(COLUMNS):
+        lines.append(f"xsense{column} RBL{column} SAE Q{column} VDD VSS zapsram8_sense")
+        lines.append(f"xwrite{column} D{column} WDE WBL{column} WBLB{column} VDD VSS zapsram8_write_driver")
+    lines.append("xdetect RBL_R DETECT VDD VSS zapsram8_replica_sense")
+    lines.append("xwrite_r VSS WDE WBL_R WBLB_R VDD VSS zapsram8_write_driver")
+    lines.append(".ends zapsram8_columns")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------
 def core():
@@ -128,11 +159,13 @@ def core():
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", type=Path, help="where the two netlists are written")
+    parser.add_argument("folder", type=Path, help="where the netlists are written")
     folder = parser.parse_args(argv).folder
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "zapsram8_array.spice").write_text(array())
     (folder / "zapsram8_core.spice").write_text(core())
+    (folder / "zapsram8_rows.spice").write_text(rows())
+    (folder / "zapsram8_columns.spice").write_text(columns())
     return 0
 
 

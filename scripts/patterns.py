@@ -148,7 +148,7 @@ def read_energy():
     and followed by another read, so that its precharge is a read's."""
     cycles = [Cycle("idle"), Cycle("read", 1, expect=0x0000), Cycle("read", 0, expect=ONES, label="read"),
               Cycle("read", 1, expect=0x0000), Cycle("idle")]
-    return Pattern("read_energy", cycles, state={0: ONES})
+    return Pattern("read_energy", cycles, state={0: ONES}, array="xcore.xarray")
 
 
 def interlocks():

@@ -197,7 +197,7 @@ ordinary logic rules: the bitcell, its two replica variants, the precharge
 cell, and the array with the replica column on its far side from the
 wordline drivers, the replica row on its far side from the sense stages
 and the precharge row of 17 above it. `make layout` writes
-build/layout/zapsram8_array.gds, and `make views` renders the two views
+build/layout/array/zapsram8_array.gds, and `make views` renders the two views
 below from it.
 
 The bitcell is 2.46 um wide and 4.07 um tall, 10.01 um2. Its write strip
