@@ -27,8 +27,8 @@ module zapsram8_ctrl (
   logic       read_q;
   logic       write_q;
   logic       write_tail;
-  logic       selected;
-  logic       deselected;
+  logic       read_tail;
+  logic       request;
 
   // ------------------------------------------------------------------
   // Request latches
@@ -83,22 +83,29 @@ module zapsram8_ctrl (
   // ------------------------------------------------------------------
   // Enables
   // ------------------------------------------------------------------
-  // In the low phase the CEN latch is open, so precharge and park follow
-  // its output only where the CEN pin agrees with it. A read whose idle
-  // rises after CLK has fallen thus never precharges for a latch delay
-  // before a deselected cycle. Park also waits for the access flops,
-  // because idle is still high while a short high phase ends before the
-  // access has reached its wordline. Reset stands in for the CEN pin, so
-  // that park is known in reset while CLK is low and CEN is unknown.
-  assign selected   = ~cen_l & (CLK | ~CEN);
-  assign deselected =  cen_l & (CLK |  CEN | ~RST_N);
+  // read_tail marks a high phase in which a read ran. It keeps the
+  // request off until CLK falls, so a read that ends in the high phase
+  // parks its bitlines, and the fall of CLK cannot cut a precharge short
+  // when the next cycle is deselected.
+  always_latch
+    if (!CLK || !RST_N)
+      read_tail = 1'b0;
+    else if (read_q)
+      read_tail = 1'b1;
+
+  // In the low phase the CEN latch is open, so the request holds only
+  // where the CEN pin agrees with it, and the bitlines park otherwise.
+  // Precharge and park are complementary requests in both phases. Park
+  // also waits for the access flops, because idle is still high while a
+  // short high phase ends before the access has reached its wordline.
+  assign request = CLK ? (~cen_l & ~read_tail) : (~cen_l & ~CEN);
 
   assign rwl_en = read_q;
   assign sae    = read_q;
   assign wwl_en = write_q;
   assign wde    = write_q | write_tail;
-  assign pre_n  = ~(selected & ~read_q & (idle | wde));
-  assign park   = deselected & idle & ~read_q & ~write_q;
+  assign pre_n  = ~(request & ~read_q & (idle | wde));
+  assign park   = ~request & idle & ~read_q & ~write_q;
   assign addr   = a_l;
 
 endmodule
