@@ -45,7 +45,7 @@ $(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
 # Each drawn block has a folder of its own, which starts empty because
 # Magic loads a .mag it finds before drawing.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN      := array
+DRAWN      := array rows
 
 layout: $(foreach block,$(DRAWN),$(BUILD)/layout/$(block)/zapsram8_$(block).gds)
 
