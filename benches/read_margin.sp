@@ -23,10 +23,12 @@ cload_rwl_en rwl_en 0 10f
 cload_sae    sae    0 10f
 
 * ------------------------------------------------------------------
-* Core control and the read wordline of row 15
+* Core control, the replica column's sense and the read wordline of row 15
 * ------------------------------------------------------------------
-xcontrol pre_n 0 rwl_en sae 0 0 0 0 0 0 rbl_r 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
+xcontrol pre_n 0 rwl_en sae 0 0 0 0 0 0 detect 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
 + rwl_r done idle vdd 0 zapsram8_core_ctrl
+xdetect rbl_r detect vdd 0 zapsram8_replica_sense
+cdetect   detect   0 15f
 cpre_n_i  pre_n_i  0 15f
 cpark_i   park_i   0 15f
 crwl_en_i rwl_en_i 0 15f
@@ -120,7 +122,7 @@ crbl_r rbl_r 0 15f
 * done, which is earlier than the sense instant. The read-0 column's SO
 * must stay low through the sense instant under its fifteen leaking cells.
 .tran 0.01n 12n uic
-.save v(done) v(sae_i) v(xone.xsense.so) v(xzero.xsense.so) v(xone.rbl) v(rbl_r) v(rwl_r) v(q_one) v(q_zero)
+.save v(done) v(detect) v(sae_i) v(xone.xsense.so) v(xzero.xsense.so) v(xone.rbl) v(rbl_r) v(rwl_r) v(q_one) v(q_zero)
 .meas tran so_settled     when v(xone.xsense.so)={0.9 * vdd} rise=1 td=5n
 .meas tran done_rise      when v(done)={vdd/2} rise=1 td=5n
 .meas tran sense_instant  when v(sae_i)={vdd/2} fall=1 td=5n

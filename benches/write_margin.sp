@@ -24,11 +24,15 @@ cload_wde    wde    0 10f
 * ------------------------------------------------------------------
 * Core control and the write wordline of row 15
 * ------------------------------------------------------------------
-xcontrol vdd 0 0 0 wwl_en wde 0 0 0 0 vdd wblb_r pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
+xcontrol vdd 0 0 0 wwl_en wde 0 0 0 0 detect wblb_r pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
 + rwl_r done idle vdd 0 zapsram8_core_ctrl
 cwwl_en_i wwl_en_i 0 15f
 cwde_i    wde_i    0 15f
 xrow15 vdd 0 wwl_en_i rwl15 wwl15 vdd 0 zapsram8_wl_driver
+
+* The replica column's sense, on a replica bitline that stays precharged
+* through a write
+xdetect vdd detect vdd 0 zapsram8_replica_sense
 
 * Fourteen data columns that are not drawn here load the write wordline
 * with their access gates, about 1 fF each, beside the 14 fF of wire

@@ -124,10 +124,13 @@ def core():
     lines = [banner("zapsram8_core.spice", "transistor-level core of the macro"),
              wrap([".subckt", "zapsram8_core"] + ports), ""]
 
-    lines.append("* control buffers, interlocks, replica detector and write replica delay")
+    lines.append("* control buffers, interlocks, read done and write replica delay, and the")
+    lines.append("* replica column's sense, which drives detect back beside sae_i")
     spines = ["pre_n_i", "park_i", "rwl_en_i", "sae_i", "wwl_en_i", "wde_i"] + bus("a", 4)
-    lines.append(wrap(["xcontrol"] + control + ["rbl_r", "wblb_r"] + spines
+    lines.append(wrap(["xcontrol"] + control + ["detect", "wblb_r"] + spines
                       + ["rwl_r", "DONE", "IDLE", "VDD_CTRL", "VSS", "zapsram8_core_ctrl"]))
+    lines.append("xdetect rbl_r detect VDD_COL VSS zapsram8_replica_sense")
+    lines.append(f"cdetect detect VSS {SPINE_WIRE_FF}f")
     lines.append("")
 
     lines.append("* estimated control spine loads, until the core is drawn")

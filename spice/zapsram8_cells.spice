@@ -7,6 +7,7 @@
 .include ../build/spice/zapsram8_decoder.spice
 .include ../build/spice/zapsram8_wl_driver.spice
 .include ../build/spice/zapsram8_sense.spice
+.include ../build/spice/zapsram8_replica_sense.spice
 .include ../build/spice/zapsram8_write_driver.spice
 .include ../build/spice/zapsram8_core_ctrl.spice
 

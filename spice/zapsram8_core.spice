@@ -7,9 +7,12 @@
 + D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE IDLE
 + VDD_CELL VDD_PRE VDD_ROW VDD_COL VDD_CTRL VSS
 
-* control buffers, interlocks, replica detector and write replica delay
-xcontrol PRE_N PARK RWL_EN SAE WWL_EN WDE ADDR0 ADDR1 ADDR2 ADDR3 rbl_r wblb_r pre_n_i park_i
+* control buffers, interlocks, read done and write replica delay, and the
+* replica column's sense, which drives detect back beside sae_i
+xcontrol PRE_N PARK RWL_EN SAE WWL_EN WDE ADDR0 ADDR1 ADDR2 ADDR3 detect wblb_r pre_n_i park_i
 + rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3 rwl_r DONE IDLE VDD_CTRL VSS zapsram8_core_ctrl
+xdetect rbl_r detect VDD_COL VSS zapsram8_replica_sense
+cdetect detect VSS 15f
 
 * estimated control spine loads, until the core is drawn
 cpre_n_i pre_n_i VSS 15f

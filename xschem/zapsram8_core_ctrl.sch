@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {zapsram8_core_ctrl: core buffers, interlocks, replica detector and write replica delay} 0 -360 0 0 0.5 0.5 {}
+T {zapsram8_core_ctrl: core buffers, interlocks, read done and write replica delay} 0 -360 0 0 0.5 0.5 {}
 C {devices/ipin.sym} 0 160 0 0 {name=p1 lab=PRE_N}
 C {devices/ipin.sym} 0 770 0 0 {name=p2 lab=PARK}
 C {devices/ipin.sym} 1540 170 0 0 {name=p3 lab=RWL_EN}
@@ -15,7 +15,7 @@ C {devices/ipin.sym} 2100 2790 0 0 {name=p7 lab=ADDR0}
 C {devices/ipin.sym} 3740 2790 0 0 {name=p8 lab=ADDR1}
 C {devices/ipin.sym} 2100 3530 0 0 {name=p9 lab=ADDR2}
 C {devices/ipin.sym} 3740 3530 0 0 {name=p10 lab=ADDR3}
-C {devices/ipin.sym} 3040 690 0 0 {name=p11 lab=RBL_R}
+C {devices/ipin.sym} 3040 690 0 0 {name=p11 lab=DETECT}
 C {devices/ipin.sym} 1540 780 0 0 {name=p12 lab=WBLB_R}
 C {devices/opin.sym} 1300 170 0 0 {name=p13 lab=PRE_N_I}
 C {devices/opin.sym} 1300 690 0 0 {name=p14 lab=PARK_I}
@@ -262,52 +262,17 @@ C {sky130_fd_pr/nfet_01v8.sym} 3200 330 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 
 C {devices/lab_wire.sym} 3500 170 0 0 {name=l14 sig_type=std_logic lab=WDE_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3700 80 0 0 {name=M27 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 330 0 0 {name=M28 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {6. Replica detector} 3000 440 0 0 0.3 0.3 {}
-T {Pull-up hvt 0.42/0.15 against 2.0/0.15. It trips
-at 0.34 to 0.46 of VDD over the five corners
-(0.39 at tt), below the data sense stage's 0.47
-to 0.57, so it fires after the slowest data
-column. Hvt because its pull-up is off while the
-replica bitline is precharged.} 3350 560 0 0 0.2 0.2 {}
-T {Hvt 0.84/0.3 over 0.42/0.3. Long
-channels add about 0.15 ns at ff,
-so done follows the slowest data
-SO by at least 0.18 ns there.} 3850 735 0 0 0.2 0.2 {}
-T {as the first stage} 4210 735 0 0 0.2 0.2 {}
+T {6. Read done} 3000 440 0 0 0.3 0.3 {}
+N 3040 690 4580 690 {}
+T {DETECT rises when the replica column's sense stage
+sees the replica bitline fall. It runs back from the
+replica column beside SAE_I.} 3350 560 0 0 0.2 0.2 {}
 T {0.84/0.84. Done only while the
 replica read wordline is high, so
 releasing a parked replica bitline
 gives no done pulse.} 4750 735 0 0 0.2 0.2 {}
 N 3100 520 4730 520 {}
 N 3100 920 4730 920 {}
-N 3220 520 3220 570 {}
-N 3220 600 3330 600 {}
-N 3330 600 3330 520 {}
-N 3220 630 3220 820 {}
-N 3220 850 3330 850 {}
-N 3330 850 3330 920 {}
-N 3220 880 3220 920 {}
-N 3180 600 3180 850 {}
-N 3040 690 3180 690 {}
-N 3220 690 3680 690 {}
-N 3720 520 3720 570 {}
-N 3720 600 3830 600 {}
-N 3830 600 3830 520 {}
-N 3720 630 3720 820 {}
-N 3720 850 3830 850 {}
-N 3830 850 3830 920 {}
-N 3720 880 3720 920 {}
-N 3680 600 3680 850 {}
-N 3720 690 4040 690 {}
-N 4080 520 4080 570 {}
-N 4080 600 4190 600 {}
-N 4190 600 4190 520 {}
-N 4080 630 4080 820 {}
-N 4080 850 4190 850 {}
-N 4190 850 4190 920 {}
-N 4080 880 4080 920 {}
-N 4040 600 4040 850 {}
-N 4080 690 4580 690 {}
 N 4440 520 4440 570 {}
 N 4440 600 4550 600 {}
 N 4550 600 4550 520 {}
@@ -329,15 +294,7 @@ N 4360 780 4400 780 {}
 N 4620 690 4920 690 {}
 C {devices/lab_pin.sym} 3100 520 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3100 920 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 600 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 850 0 0 {name=M38 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 3500 690 0 0 {name=l17 sig_type=std_logic lab=DETECT}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3700 600 0 0 {name=M143 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 850 0 0 {name=M144 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_wire.sym} 3970 690 0 0 {name=l74 sig_type=std_logic lab=DETECT_N}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4060 600 0 0 {name=M145 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4060 850 0 0 {name=M146 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_wire.sym} 4330 690 0 0 {name=l75 sig_type=std_logic lab=DETECT_D}
 C {devices/lab_pin.sym} 4360 780 0 0 {name=l18 sig_type=std_logic lab=RWL_R}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4600 600 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4420 600 0 0 {name=M40 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -663,9 +620,12 @@ READ_DONE_N and WRITE_DONE_N, all
 2.0 in series, pull-ups 1.68. It ends
 sense enable at the root of its spine
 as soon as done rises.} 3910 2015 0 0 0.2 0.2 {}
-T {8/3 drives 16 sense
-stages (5.4 um of gate
-each) and the spine} 4450 2015 0 0 0.2 0.2 {}
+T {4/3 drives 16 sense stages
+(4.2 um of gate each) and the
+spine. The fall ends the read
+and keeps the 3 um pull-down.
+The smaller pull-up lightens
+SAE_X, so SAE_I falls sooner.} 4450 2015 0 0 0.2 0.2 {}
 N 3300 1800 4430 1800 {}
 N 3300 2280 4430 2280 {}
 N 3420 1800 3420 1850 {}
@@ -717,7 +677,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3760 2050 0 0 {name=M32 W=2 L=0.15 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} 3760 2130 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3760 2210 0 0 {name=M34 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 4150 1970 0 0 {name=l38 sig_type=std_logic lab=SAE_X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4300 1880 0 0 {name=M35 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4300 1880 0 0 {name=M35 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 2210 0 0 {name=M36 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {8. Idle} 0 2440 0 0 0.3 0.3 {}
 T {WWL_R 1.5 pull-down, RWL_R and SAE_I 0.42,

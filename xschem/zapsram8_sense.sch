@@ -6,26 +6,24 @@ S {}
 E {}
 T {zapsram8_sense: skewed inverter and falling-edge output register} 60 -680 0 0 0.5 0.5 {}
 T {skewed inverter with idle header} 300 -590 0 0 0.3 0.3 {}
-T {The header is off while SAE is low, so RBL at VDD costs 0.27 nA at ff
+T {The header is off while SAE is low, so RBL at VDD costs picoamperes at ff
 instead of 370 nA through the lvt pull-up.} 300 -560 0 0 0.25 0.25 {}
 T {master latch, transparent while SAE is high} 1300 -590 0 0 0.3 0.3 {}
-T {Master and slave are clocked inverters. The master opens on SAE_D, after
-the slave has closed on SAE_B, so the rise of SAE never reaches Q.} 1300 -560 0 0 0.25 0.25 {}
+T {Master and slave are clocked inverters on SAE and SAE_B. At the rise of
+SAE SO is still low, so the opening master cannot reach the closing slave.} 1300 -560 0 0 0.25 0.25 {}
 T {slave latch, transparent while SAE is low, and Q buffer} 300 70 0 0 0.3 0.3 {}
-T {Every other pull-up is hvt, and the block leaks 0.33 nA at ff in standby.} 300 100 0 0 0.25 0.25 {}
-T {sense enable inverters} 300 700 0 0 0.3 0.3 {}
-T {Header, hvt 2/0.15. On only while SAE is high.
-Wide, so the trip point moves by 0.007 of VDD
-at most. Its gate load is why M3 is 2.1 um.} 550 -425 0 0 0.2 0.2 {}
+T {Every other pull-up is hvt, and the block leaks 0.21 nA at ff in standby.} 300 100 0 0 0.25 0.25 {}
+T {sense enable inverter} 300 700 0 0 0.3 0.3 {}
+T {Header, hvt 0.84/0.15. On only while SAE is high.
+It moves the trip point by 0.009 of VDD at most,
+and the trip point stays 0.47 to 0.56 of VDD.} 550 -425 0 0 0.2 0.2 {}
 T {Pull-up, lvt 0.42/0.35 against M2, for a trip point
-of 0.47 to 0.57 of VDD over the five corners. With
+of 0.47 to 0.56 of VDD over the five corners. With
 hvt or standard pull-ups it left the window at sf or fs.} 550 -310 0 0 0.2 0.2 {}
-T {Pull-down 0.8/0.5, long like M1
-for the trip point.} 550 -195 0 0 0.2 0.2 {}
-T {0.42/0.5, long and slow. Holds SO low
-while SAE is low, so that SO does not
-float when the header is off and RBL
-is parked.} 1050 -205 0 0 0.2 0.2 {}
+T {Pull-down 0.8/0.5, long like M1 for the trip
+point. SO is left floating while SAE is low and RBL
+is parked, because the master is closed then
+and the precharge before every read pulls it low.} 550 -195 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 1550 -395 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 1550 -315 0 0 0.2 0.2 {}
 T {Minimum} 1550 -195 0 0 0.2 0.2 {}
@@ -36,27 +34,25 @@ T {Minimum, hvt for standby} 2440 -395 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 2440 -315 0 0 0.2 0.2 {}
 T {Minimum} 2440 -195 0 0 0.2 0.2 {}
 T {Minimum} 2440 -115 0 0 0.2 0.2 {}
-T {Hvt 2/0.15, wide for a clock to Q
-of 0.39 ns at ss into 10 fF} 550 225 0 0 0.2 0.2 {}
-T {Hvt 2/0.15, as M17} 550 305 0 0 0.2 0.2 {}
-T {0.84/0.15, as M17} 550 425 0 0 0.2 0.2 {}
-T {0.84/0.15, as M17} 550 505 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15. Starts Q falling at
+the fall of SAE, with M18} 550 225 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15, as M17} 550 305 0 0 0.2 0.2 {}
+T {0.84/0.15. Q rising waits for SAE_B,
+so this pair and M27 set clock to Q} 550 425 0 0 0.2 0.2 {}
+T {0.84/0.15, as M19} 550 505 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 990 265 0 0 0.2 0.2 {}
 T {Minimum} 990 465 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 1440 225 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 1440 305 0 0 0.2 0.2 {}
 T {Minimum} 1440 425 0 0 0.2 0.2 {}
 T {Minimum} 1440 505 0 0 0.2 0.2 {}
-T {Hvt 2/0.15, wide for a clock to Q
-of 0.39 ns at ss into 10 fF} 1870 265 0 0 0.2 0.2 {}
-T {1/0.15, as M27} 1870 465 0 0 0.2 0.2 {}
-T {Hvt 2.1/0.15, widened from 1.26 for
-the header gate on SAE_B, which keeps
-clock to Q at 0.39 ns at ss.} 550 835 0 0 0.2 0.2 {}
-T {0.84/0.15. The fall of SAE_B is not
+T {Hvt 2/0.15, for a clock to Q of
+0.60 ns at ss into 16 fF} 1870 265 0 0 0.2 0.2 {}
+T {0.84/0.15, as M19} 1870 465 0 0 0.2 0.2 {}
+T {Hvt 1.26/0.15. The header, the slave
+and the feedback clocks load SAE_B.} 550 835 0 0 0.2 0.2 {}
+T {Minimum. The fall of SAE_B is not
 on the clock to Q path.} 550 1045 0 0 0.2 0.2 {}
-T {Minimum, hvt for standby} 990 845 0 0 0.2 0.2 {}
-T {Minimum} 990 1045 0 0 0.2 0.2 {}
 N 60 -460 420 -460 {lab=VDD}
 N 420 -460 530 -460 {lab=VDD}
 N 530 -460 1420 -460 {lab=VDD}
@@ -87,9 +83,6 @@ N 420 -240 420 -210 {lab=SO}
 N 420 -180 420 -150 {lab=VSS}
 N 420 -150 420 -20 {lab=VSS}
 N 420 -240 920 -240 {lab=SO}
-N 920 -240 920 -210 {lab=SO}
-N 920 -180 920 -150 {lab=VSS}
-N 920 -150 920 -20 {lab=VSS}
 N 920 -240 1100 -240 {lab=SO}
 N 1100 -240 1300 -240 {lab=SO}
 N 1380 -380 1300 -380 {lab=SO}
@@ -220,9 +213,7 @@ N 1740 380 2060 380 {lab=Q}
 N 1740 480 1740 510 {lab=VSS}
 N 1740 510 1740 600 {lab=VSS}
 N 200 760 420 760 {lab=VDD}
-N 420 760 860 760 {lab=VDD}
 N 200 1160 420 1160 {lab=VSS}
-N 420 1160 860 1160 {lab=VSS}
 N 60 960 300 960 {lab=SAE}
 N 380 860 300 860 {lab=SAE}
 N 300 860 300 960 {lab=SAE}
@@ -235,18 +226,6 @@ N 420 960 420 1030 {lab=SAE_B}
 N 420 1060 420 1090 {lab=VSS}
 N 420 1090 420 1160 {lab=VSS}
 N 420 960 600 960 {lab=SAE_B}
-N 600 960 760 960 {lab=SAE_B}
-N 820 860 760 860 {lab=SAE_B}
-N 760 860 760 960 {lab=SAE_B}
-N 760 960 760 1060 {lab=SAE_B}
-N 760 1060 820 1060 {lab=SAE_B}
-N 860 760 860 830 {lab=VDD}
-N 860 830 860 860 {lab=VDD}
-N 860 890 860 960 {lab=SAE_D}
-N 860 960 860 1030 {lab=SAE_D}
-N 860 1060 860 1090 {lab=VSS}
-N 860 1090 860 1160 {lab=VSS}
-N 860 960 1000 960 {lab=SAE_D}
 C {devices/ipin.sym} 60 -240 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} 60 960 0 0 {name=p2 lab=SAE}
 C {devices/opin.sym} 2060 380 0 0 {name=p3 lab=Q}
@@ -260,10 +239,9 @@ C {devices/lab_wire.sym} 640 380 0 0 {name=l5 sig_type=std_logic lab=SLAVE_B}
 C {devices/lab_wire.sym} 1060 380 0 0 {name=l6 sig_type=std_logic lab=SLAVE}
 C {devices/lab_wire.sym} 600 960 0 0 {name=l7 sig_type=std_logic lab=SAE_B}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l8 sig_type=std_logic lab=SAE_B}
-C {devices/lab_pin.sym} 880 -180 0 0 {name=l9 sig_type=std_logic lab=SAE_B}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l10 sig_type=std_logic lab=SAE_B}
-C {devices/lab_pin.sym} 1380 -180 0 0 {name=l11 sig_type=std_logic lab=SAE_D}
-C {devices/lab_pin.sym} 2240 -300 0 0 {name=l12 sig_type=std_logic lab=SAE_D}
+C {devices/lab_pin.sym} 1380 -180 0 0 {name=l11 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 2240 -300 0 0 {name=l12 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 2240 -180 0 0 {name=l13 sig_type=std_logic lab=SAE_B}
 C {devices/lab_pin.sym} 200 160 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 600 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -275,7 +253,6 @@ C {devices/lab_pin.sym} 1240 440 0 0 {name=l20 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 1560 600 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 760 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 1160 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 960 0 1 {name=l24 sig_type=std_logic lab=SAE_D}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -290 0 0 {name=M1
 W=0.42
 L=0.35
@@ -305,7 +282,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 860 0 0 {name=M3
-W=2.1
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -319,34 +296,6 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 1060 0 0 {name=M4
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 860 0 0 {name=M5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1060 0 0 {name=M6
 W=0.42
 L=0.15
 nf=1
@@ -501,7 +450,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 240 0 0 {name=M17
-W=2
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -515,7 +464,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 320 0 0 {name=M18
-W=2
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -655,7 +604,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1720 480 0 0 {name=M28
-W=1
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -669,7 +618,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -400 0 0 {name=M29
-W=2
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -680,19 +629,5 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=M30
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
 }

@@ -12,6 +12,7 @@
 .include ../../build/spice/zapsram8_decoder.spice
 .include ../../build/spice/zapsram8_precharge.spice
 .include ../../build/spice/zapsram8_sense.spice
+.include ../../build/spice/zapsram8_replica_sense.spice
 .include ../../build/spice/zapsram8_write_driver.spice
 .include ../../build/spice/zapsram8_bitcell.spice
 
@@ -88,8 +89,11 @@ XB11 D_ONE     0 0 VDD_BUF VDD_BUF D_ZERO sky130_fd_sc_hd__inv_2
 * ------------------------------------------------------------------
 * Block under test
 * ------------------------------------------------------------------
-XCC PRE_N PARK RWL_EN SAE WWL_EN WDE ADDR0 ADDR1 ADDR2 ADDR3 RBL_R WBLB_R PRE_N_I PARK_I RWL_EN_I SAE_I
+XCC PRE_N PARK RWL_EN SAE WWL_EN WDE ADDR0 ADDR1 ADDR2 ADDR3 DETECT WBLB_R PRE_N_I PARK_I RWL_EN_I SAE_I
 + WWL_EN_I WDE_I A0 A1 A2 A3 RWL_R DONE IDLE VDD_CC 0 zapsram8_core_ctrl
+
+* The replica column's sense, on the column supply as in the core
+XDETECT RBL_R DETECT VDD_COL 0 zapsram8_replica_sense
 
 * Control spine wire
 CPRE PRE_N_I  0 15f
@@ -102,6 +106,7 @@ CA0  A0       0 15f
 CA1  A1       0 15f
 CA2  A2       0 15f
 CA3  A3       0 15f
+CDET DETECT   0 15f
 
 * DONE and IDLE go to one controller gate each
 XDONE DONE 0 0 VDD_BUF VDD_BUF DONE_LOAD sky130_fd_sc_hd__buf_2

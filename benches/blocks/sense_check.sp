@@ -23,6 +23,7 @@ VDDZERO VDDZERO 0  {vdd}
 VDDTRIP VDDTRIP 0  {vdd}
 VDDIDLE VDDIDLE 0  {vdd}
 VDDL    VDDL    0  {vdd}
+VDDWIRE VDDWIRE 0  {vdd}
 
 * ------------------------------------------------------------------
 * Trip point
@@ -69,6 +70,10 @@ Xref    RBL_ZERO SAE Q_ZERO VDDZERO 0 zapsram8_sense
 Cqone   Q_ONE  0 10f
 Cqzero  Q_ZERO 0 10f
 
+* The same read into 10 fF and about 6 fF of Q wire to the pin
+Xwire   RBL_ONE  SAE Q_WIRE VDDWIRE 0 zapsram8_sense
+Cqwire  Q_WIRE 0 16f
+
 * ------------------------------------------------------------------
 * Runs and measures
 * ------------------------------------------------------------------
@@ -80,6 +85,10 @@ let supply_now = v(vddtrip)
 let half_now   = supply_now / 2
 set supply = "$&supply_now"
 set half   = "$&half_now"
+let high_now = 0.9 * supply_now
+let low_now  = 0.1 * supply_now
+set high   = "$&high_now"
+set low    = "$&low_now"
 
 * trip point, RBL at which SO equals RBL with SAE high
 dc VTRIP 0 $supply 1m
@@ -87,7 +96,7 @@ meas dc v_trip when v(xtrip.so)=v(rbl_trip)
 let trip_ratio = v_trip / $supply
 print trip_ratio
 
-tran 0.05n 1000n
+tran 0.01n 1000n
 
 * Q after each fall of SAE, and its extremes through the next high phase
 meas tran q_read_0a   find v(q_one) at=19n
@@ -105,6 +114,17 @@ meas tran t_fall trig v(sae) val=$half fall=3 targ v(q_one) val=$half td=30n fal
 let t_clk_q_rise_ns = t_rise * 1e9
 let t_clk_q_fall_ns = t_fall * 1e9
 print t_clk_q_rise_ns t_clk_q_fall_ns
+
+* clock to Q within 10% of the rail, into 10 fF and into 16 fF
+meas tran t_rise_90    trig v(sae) val=$half fall=2 targ v(q_one)  val=$high td=20n rise=1
+meas tran t_fall_10    trig v(sae) val=$half fall=3 targ v(q_one)  val=$low  td=30n fall=1
+meas tran t_rise_90_16 trig v(sae) val=$half fall=2 targ v(q_wire) val=$high td=20n rise=1
+meas tran t_fall_10_16 trig v(sae) val=$half fall=3 targ v(q_wire) val=$low  td=30n fall=1
+let t_clk_q90_rise_ns    = t_rise_90 * 1e9
+let t_clk_q90_fall_ns    = t_fall_10 * 1e9
+let t_clk_q90_rise_16_ns = t_rise_90_16 * 1e9
+let t_clk_q90_fall_16_ns = t_fall_10_16 * 1e9
+print t_clk_q90_rise_ns t_clk_q90_fall_ns t_clk_q90_rise_16_ns t_clk_q90_fall_16_ns
 
 * standby, RBL parked, SAE low
 meas tran i_one  avg i(vddone)  from=900n to=1000n

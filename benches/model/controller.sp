@@ -49,8 +49,9 @@ crst_n rst_n 0 10f
 * core_ctrl's inputs load the controller's outputs, as in the macro.
 xcontroller clk cen wen rst_n 0 0 0 0 done idle pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3
 + vctrl 0 zapsram8_ctrl
-xload pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 0 0 pre_n_i park_i rwl_en_i sae_i
+xload pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 detect 0 pre_n_i park_i rwl_en_i sae_i
 + wwl_en_i wde_i a0 a1 a2 a3 rwl_r done_load idle_load vcore 0 zapsram8_core_ctrl
+xdetect 0 detect vcore 0 zapsram8_replica_sense
 
 * ------------------------------------------------------------------
 * Run

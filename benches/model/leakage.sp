@@ -40,8 +40,9 @@ xrow_on    vhigh 0 0 rwl_on wwl_on vrow_on 0 zapsram8_wl_driver
 xrow_off   0 0 0 rwl_off wwl_off vrow_off 0 zapsram8_wl_driver
 xdecoder   0 0 0 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + vdecoder 0 zapsram8_decoder
-xcore_ctrl vhigh vhigh 0 0 0 0 0 0 0 0 0 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
+xcore_ctrl vhigh vhigh 0 0 0 0 0 0 0 0 detect 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
 + rwl_r done_core idle_core vcore_ctrl 0 zapsram8_core_ctrl
+xdetect    0 detect vcore_ctrl 0 zapsram8_replica_sense
 
 * ------------------------------------------------------------------
 * Controller

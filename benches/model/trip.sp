@@ -12,8 +12,10 @@ vrbl rbl 0 {vdd}
 xsense rbl vdd q vdd 0 zapsram8_sense
 cq q 0 10f
 
-* core_ctrl in a read, its detector on the swept replica bitline
-xcontrol vdd 0 vdd vdd 0 0 0 0 0 0 rbl 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
+* the replica column's sense on the swept replica bitline, with core_ctrl
+* in a read
+xdetect rbl detect vdd 0 zapsram8_replica_sense
+xcontrol vdd 0 vdd vdd 0 0 0 0 0 0 detect 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i wde_i a0 a1 a2 a3
 + rwl_r done idle vdd 0 zapsram8_core_ctrl
 
 .dc vrbl 0 {vdd} 1m
@@ -22,7 +24,7 @@ xcontrol vdd 0 vdd vdd 0 0 0 0 0 0 rbl 0 pre_n_i park_i rwl_en_i sae_i wwl_en_i 
   run
   let half = vdd / 2
   meas dc v_trip   when v(xsense.so)=half cross=1
-  meas dc v_detect when v(xcontrol.detect)=half cross=1
+  meas dc v_detect when v(xdetect.so)=half cross=1
   echo "figures"
   print v_trip v_detect
 .endc
