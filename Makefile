@@ -32,8 +32,8 @@ $(SPICE)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 # ------------------------------------------------------------------
 # Typed-out netlists
 # ------------------------------------------------------------------
-# The committed array and core netlists are compared with these by the
-# sign-off's rebuilt check.
+# The committed array, slice and core netlists are compared with these by
+# the sign-off's rebuilt check.
 generated: $(BUILD)/generated/zapsram8_array.spice
 
 $(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
@@ -45,7 +45,7 @@ $(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
 # Each drawn block has a folder of its own, which starts empty because
 # Magic loads a .mag it finds before drawing.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN      := array rows
+DRAWN      := array rows columns
 
 layout: $(foreach block,$(DRAWN),$(BUILD)/layout/$(block)/zapsram8_$(block).gds)
 
@@ -60,7 +60,7 @@ $(foreach block,array rows columns,$(eval $(call drawn_block,$(block))))
 
 # Views of the built layout for the README and the datasheet
 views: layout
-	$(PYTHON_EXE) layout/render_views.py $(BUILD)/layout/array/zapsram8_array.gds doc
+	$(PYTHON_EXE) layout/render_views.py $(BUILD)/layout doc
 
 # ------------------------------------------------------------------
 # Controller
@@ -94,13 +94,29 @@ check:
 
 # Every configuration runs whole; the last line of each is its verdict.
 # Each macro simulation holds about 2.5 GB, because the kit's models take
-# about 0.8 MB a transistor, so the workers are capped at seven.
+# about 0.8 MB a transistor, so the workers are capped at seven. The
+# blocks' own configurations are short and run beside the macro's on one
+# worker each, and their output follows the macro's.
+MACRO       := signoff/zapsram8.toml
+BLOCK_CONFIGS := $(filter-out $(MACRO),$(CONFIGS))
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 7 ? n : 7 )))
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/signoff-runs
+	@for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j 1 $$config > $(BUILD)/signoff-runs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff-runs/$$name.status ) & \
+	done; \
+	status=0; \
+	echo "=== signoff run $(MACRO)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(MACRO) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "=== signoff run $$config"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  cat $(BUILD)/signoff-runs/$$name.log; \
+	  test "$$(cat $(BUILD)/signoff-runs/$$name.status)" = 0 || status=1; \
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; exit $$status
 

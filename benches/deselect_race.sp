@@ -50,18 +50,15 @@ vin_d15   in_d15   0 0
 * ------------------------------------------------------------------
 * Controller and core control
 * ------------------------------------------------------------------
+* The slices carry the row, column and detect spines. Precharge, park
+* and the address run through the corner, which is not drawn, so they
+* keep their estimated loads.
 xctrl clk cen wen rst_n a0 a1 a2 a3 done idle pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3
 + vdd 0 zapsram8_ctrl
 xcontrol pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 detect wblb_r pre_n_i park_i rwl_en_i
 + sae_i wwl_en_i wde_i ra0 ra1 ra2 ra3 rwl_r done idle vdd 0 zapsram8_core_ctrl
-xdetect rbl_r detect vdd 0 zapsram8_replica_sense
-cdetect   detect   0 15f
 cpre_n_i  pre_n_i  0 15f
 cpark_i   park_i   0 15f
-crwl_en_i rwl_en_i 0 15f
-csae_i    sae_i    0 15f
-cwwl_en_i wwl_en_i 0 15f
-cwde_i    wde_i    0 15f
 cra0      ra0      0 15f
 cra1      ra1      0 15f
 cra2      ra2      0 15f

@@ -94,6 +94,57 @@ zapsram8 design notes
    the two enables, and the address hold margin in that case is 0.28 ns
    or more.
 
+1.13 Replica detector leaked with its header held on
+   A replica sense with its hvt header held on, as the sense stage's is
+   in a read, leaked 368 nA at ff through its lvt pull-up on the
+   precharged replica bitline, because nothing in the replica column
+   tells idle from the start of a read. The header, hvt 0.84/0.15, is now
+   gated by the replica bitline itself. The stage leaks 9 pA and trips
+   at 0.36 to 0.51 of VDD.
+
+1.14 Replica path still slower than the data path at ss
+   With the detector and its delay built from the sense path's devices,
+   read_margin_time went from 0.743 to 0.637 ns at ss, with 0.174 ns
+   least at ff (30 samples a corner, schematic). The header gated by the
+   replica bitline turns on only near half of VDD at ss, and gate delays
+   grow 2.8 times from ff to ss against 2.0 times for the bitline. The
+   goal of 0.5 ns at ss is not met and stays in signoff/pending.
+
+1.15 DETECT driver too weak for its wire
+   A minimum inverter into the 15 fF estimate of the detect wire took
+   0.97 ns at ss. The replica sense now drives it with the Q buffer's
+   devices.
+
+1.16 SO holder cost more than it saved
+   Without the nfet that held SO low while SAE is low, SO stays high
+   until the next precharge, so the lvt pull-up's charge is drawn through
+   the read bitline (57 fJ more in the precharge row), but the columns
+   save 89 fJ. The holder stays out.
+
+1.17 Read energy over its limit once the slices were drawn
+   Three attempts were recorded against the project's target of 4 pJ at
+   tt. The first resized the sense clocking (header 0.84, SAE_B inverter
+   1.26 / 0.42, no SAE_D stage, slave input 1.26) and the SAE_I pull-up,
+   from 5.67 to 5.29 pJ on the schematic with the parking controller. The
+   second, in a copy, also took the slave input to 0.84 and the PARK_I
+   driver to 2 / 1.5, for 5.05 pJ, but cost 0.1 ns of read access at ss
+   and left Q's fall at ss within 0.05 ns of the column slice's row, so
+   it was not taken. Drawing the slices then raised the figure to 6.13 pJ,
+   over the specification's 6 pJ, with the columns at 2.01 and core_ctrl
+   at 1.77 pJ. The third took the PARK_I, PRE_N_I and RWL_EN_I drivers to
+   2 / 1.5, 4 / 1.5 and 4 / 1.5, the SAE_B pull-up to 0.84 and the Q
+   buffer to 1.26 / 0.55, for 4.94 pJ on the schematic and 5.97 pJ on the
+   drawn slices, with read access at ss unchanged. The precharge row
+   (1.47 pJ) and the 16 Q loads (0.52 pJ) are fixed by the bench, so the
+   4 pJ target needs a new read path and stays in signoff/pending.
+
+1.18 Predecoder too slow with the decoder's sizes
+   With the decoder's 0.84 um NAND2s driving the 65 um predecoded lines
+   of the row slice, select settled in 0.95 ns at ss against 0.82 ns for
+   the decoder. The predecoder NAND2s and inverters went to 2 um and the
+   row NOR2 pull-ups to 1.68 um, for 0.80 ns and less standby current at
+   ff.
+
 2. Controller
 -------------
 
@@ -137,6 +188,22 @@ zapsram8 design notes
    precharge row's time to restore a parked bitline at ss, and the enables
    and address are due at the edge, because they act only through the
    access flops after it.
+
+2.7 Precharge cut short by the fall of CLK
+   A read whose IDLE rose just before CLK fell restarted precharge from
+   the CEN latch, which still held the read's selection, and when the next
+   cycle was deselected the falling edge parked the bitlines again within
+   a few hundred picoseconds. The deselect race bench, run with
+   ``signoff sim signoff/zapsram8.toml deselect_race --corner ff --at
+   vdd=1.5`` on the controller of commit 368f009, gave -1,359 mV there,
+   and 144 mV with the fix. A read_tail latch now marks a high phase in
+   which a read ran and keeps the request off until CLK falls, so the
+   bitlines park after such a read and precharge starts only in the low
+   phase, where the CEN latch and the pin agree. Precharge and park are
+   now one request and its inverse, and the CEN latch's reset keeps that
+   request off in reset at either clock level, so the reset term of 2.5
+   went. A read now always ends with its bitlines parked or precharged by
+   the low phase, whatever data it read.
 
 3. Simulation and measurement
 -----------------------------
@@ -277,3 +344,22 @@ zapsram8 design notes
    moved up 0.03 um and the cell grew to 4.07 um. The precharge cell's
    pull-up sat 0.15 um inside the end of its n-well, less than the 0.18 um
    that the array's edge needs, and moved in by 0.03 um.
+
+4.4 Row slice failed DRC on GDS read-back
+   Each row's n-well stopped at the VDD rail while its n-tap crossed it,
+   and Magic's DRC of the GDS read back flagged the tap. Each row's n-well
+   now runs to 4.38 um as the array's does, with larger metal 1 and tap
+   contact enclosures and metal 2 overlaps at the strap ends.
+
+4.5 Row spines coupled more than planned
+   Metal 2 spines at a 0.46 um pitch coupled about 7 fF to each
+   neighbour. At 0.6 um the coupling fell only to 5.5 fF, so each
+   predecoded line carries 17 to 22 fF, and the predecoder was sized for
+   that (note 1.18).
+
+4.6 Implant slivers where separately written layouts meet
+   The array and the column slice, each written to GDS on its own and
+   merged in KLayout, gave 66 psdm.1 faults in the kit's deck along their
+   joint, 0.02 um slivers where the two cells' p-implant edges nearly
+   meet. Placed by Magic in one cell and written from there, as the core
+   will be, the array with both slices gave none in either deck.

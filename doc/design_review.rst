@@ -261,3 +261,96 @@ those of the sign-off run given in the README's results table.
        VDD.
      - The sense block check prints the trip point at every corner, 0.471
        to 0.568 of VDD. Fixed.
+
+3. Findings on the signed-off macro and the plan beyond it
+----------------------------------------------------------
+
+The signed-off macro was reviewed from its netlists and waveforms, and
+the plan beyond the specification by reading, which gave R23 to R32.
+R26 to R30 and R32 belong to the corner, the whole macro and the
+retention mode, which come next, and are open. The figures named here
+are those of the sign-off run given in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R23
+     - A read whose IDLE rose just before CLK fell, followed by a
+       deselected cycle, restarted precharge, and the falling edge parked
+       the bitlines again inside the deselected cycle.
+     - Moderate
+     - The controller's read_tail latch keeps the request off for the rest
+       of a high phase in which a read ran, so the bitlines park after
+       such a read, and precharge starts only in the low phase from the
+       CEN latch where it agrees with the pin. No stop state leaves a read
+       bitline floating.
+     - deselect_race steps the high phase so that IDLE rises from 0.5 ns
+       before to 0.5 ns after the falling edge, rows race_deselect and
+       race_overlap at every corner and race_deselect_low_supply and
+       race_overlap_low_supply at ff, 1.5 V. The controller before the fix
+       gave -1,359 mV (design note 2.7). Fixed.
+   * - R24
+     - The replica path did not track the data path, so 0.8 ns of the ss
+       access was spent waiting.
+     - Moderate
+     - The detector and the delay after it are a replica sense stage built
+       from the sense path's devices, in the replica column's slice, with
+       DETECT drawn back beside SAE.
+     - read_margin with 30 samples at every corner: least 0.174 ns at ff,
+       0.637 ns at ss on the schematic. Every sample holds. The goal of at
+       most 0.5 ns at ss is not met (design note 1.14, signoff/pending).
+       Open.
+   * - R25
+     - Read energy had the least margin of any row, and drawing adds wire.
+     - Moderate
+     - read_energy prints each block's share from its own supply. The
+       sense clocking, the Q buffer and core_ctrl's PARK_I, PRE_N_I,
+       RWL_EN_I and SAE_I drivers were cut (design note 1.17).
+     - read_energy on the drawn slices, split in the README. The 4 pJ
+       target is not met and stays in signoff/pending. Open.
+   * - R26
+     - CI over its target, and the interlocks bench draws 10 samples a
+       corner where the plan asks for 30.
+     - Serious
+     - The block configurations now run beside the macro's. The lighter
+       interlocks bench belongs to the next issue.
+     - CI wall time in the README. Open.
+   * - R27
+     - The datasheet gives no minimum clock period.
+     - Minor
+     - Next issue.
+     - Open.
+   * - R28
+     - CI cannot fall to 150 CPU-minutes with whole-macro benches.
+     - Serious
+     - Next issue.
+     - Open.
+   * - R29
+     - The routed controller would not be the netlist the benches simulate.
+     - Serious
+     - Next issue.
+     - Open.
+   * - R30
+     - Leaving retention with every input at VSS writes zeros into row 0.
+     - Serious
+     - Retention issue.
+     - Open.
+   * - R31
+     - The column slice's row and energy share ignored the Q wire.
+     - Moderate
+     - The column slice puts D and Q at its own bottom edge, and its row
+       runs on the extracted Q wire with 10 fF. The controller's die and
+       the pin routes come with the macro.
+     - signoff/columns.toml row column_clock_to_q at ss. The pin routes'
+       energy waits for the macro's own read access bench. Partly fixed.
+   * - R32
+     - A full retention sequence at five corners is too long for CI.
+     - Moderate
+     - Retention issue.
+     - Open.

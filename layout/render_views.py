@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# render_views.py: PNG views of the drawn array and bitcell
+# render_views.py: PNG views of the drawn blocks
 # ------------------------------------------------------------------
-"""Renders the array and one bitcell from the built GDS with the kit's
-layer colours, for the datasheet and the README."""
+"""Renders the array, one bitcell, one row slice and one column slice
+from the built GDS with the kit's layer colours, for the datasheet and
+the README."""
 
 import argparse
 import os
@@ -31,14 +32,24 @@ def render(gds, cell, png, width, height, layer_properties):
     view.save_image(png, width, height)
 
 
+# Block, cell, picture, width and height in pixels
+VIEWS = [
+    ("array",   "zapsram8_array",   "array_layout.png",   900, 1000),
+    ("array",   "zapsram8_bitcell", "bitcell_layout.png", 700, 1100),
+    ("rows",    "zapsram8_row",     "row_layout.png",     900,  500),
+    ("columns", "zapsram8_column",  "column_layout.png",  300, 1500),
+]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
+    parser.add_argument("layout", help="folder of the built blocks, one folder a block")
     parser.add_argument("out")
     args = parser.parse_args()
     layer_properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    render(args.gds, "zapsram8_array", os.path.join(args.out, "array_layout.png"), 900, 1000, layer_properties)
-    render(args.gds, "zapsram8_bitcell", os.path.join(args.out, "bitcell_layout.png"), 700, 1100, layer_properties)
+    for block, cell, png, width, height in VIEWS:
+        gds = os.path.join(args.layout, block, f"zapsram8_{block}.gds")
+        render(gds, cell, os.path.join(args.out, png), width, height, layer_properties)
 
 
 if __name__ == "__main__":

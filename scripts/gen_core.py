@@ -6,8 +6,8 @@
 
 Each is regular, so it is typed out here rather than drawn. The array
 and the slices carry no wire loads, because the macro simulates their
-extracted layouts; estimated loads stay on the control spines that no
-drawn block carries yet.
+extracted layouts; estimated loads stay on the control spines that run
+through the corner, which is not drawn yet.
 """
 
 import argparse
@@ -124,24 +124,24 @@ def core():
     lines = [banner("zapsram8_core.spice", "transistor-level core of the macro"),
              wrap([".subckt", "zapsram8_core"] + ports), ""]
 
-    lines.append("* control buffers, interlocks, read done and write replica delay, and the")
-    lines.append("* replica column's sense, which drives detect back beside sae_i")
+    lines.append("* control buffers, interlocks, read done and write replica delay")
     spines = ["pre_n_i", "park_i", "rwl_en_i", "sae_i", "wwl_en_i", "wde_i"] + bus("a", 4)
     lines.append(wrap(["xcontrol"] + control + ["detect", "wblb_r"] + spines
                       + ["rwl_r", "DONE", "IDLE", "VDD_CTRL", "VSS", "zapsram8_core_ctrl"]))
-    lines.append("xdetect rbl_r detect VDD_COL VSS zapsram8_replica_sense")
-    lines.append(f"cdetect detect VSS {SPINE_WIRE_FF}f")
     lines.append("")
 
-    lines.append("* estimated control spine loads, until the core is drawn")
-    for spine in spines:
+    lines.append("* The slices carry rwl_en_i, wwl_en_i, sae_i, wde_i and detect. Precharge and")
+    lines.append("* park climb to the precharge row and the address stays in the corner, which")
+    lines.append("* is not drawn yet, so those keep their estimated loads.")
+    for spine in ["pre_n_i", "park_i"] + bus("a", 4):
         lines.append(f"c{spine} {spine} VSS {SPINE_WIRE_FF}f")
     lines.append("")
 
-    lines.append("* row decoder and wordline drivers")
-    lines.append(wrap(["xdecoder"] + bus("a", 4) + bus("sel", ROWS) + ["VDD_ROW", "VSS", "zapsram8_decoder"]))
-    for row in range(ROWS):
-        lines.append(f"xwordline{row} sel{row} rwl_en_i wwl_en_i rwl{row} wwl{row} VDD_ROW VSS zapsram8_wl_driver")
+    lines.append("* predecoders in the corner and the row slices")
+    lines.append(wrap(["xpredecoder"] + bus("a", 4) + bus("pl_n", 4) + bus("ph_n", 4)
+                      + ["VDD_ROW", "VSS", "zapsram8_predecoder"]))
+    lines.append(wrap(["xrows"] + bus("pl_n", 4) + bus("ph_n", 4) + ["rwl_en_i", "wwl_en_i"]
+                      + bus("rwl", ROWS) + bus("wwl", ROWS) + ["VDD_ROW", "VSS", "zapsram8_rows"]))
     lines.append("")
 
     lines.append("* array with its replica row and column and its precharge row")
@@ -150,12 +150,10 @@ def core():
                                                "VDD_CELL", "VDD_PRE", "VSS", "zapsram8_array"]))
     lines.append("")
 
-    lines.append("* sense stages and write drivers, the replica column's driver last with D low")
-    for column in range(COLUMNS):
-        lines.append(f"xsense{column} rbl{column} sae_i Q{column} VDD_COL VSS zapsram8_sense")
-    for column in range(COLUMNS):
-        lines.append(f"xwrite{column} D{column} wde_i wbl{column} wblb{column} VDD_COL VSS zapsram8_write_driver")
-    lines.append("xwrite_r VSS wde_i wbl_r wblb_r VDD_COL VSS zapsram8_write_driver")
+    lines.append("* column slices, the replica column's with the replica sense")
+    lines.append(wrap(["xcolumns"] + bus("rbl", COLUMNS) + ["rbl_r"] + bus("wbl", COLUMNS) + bus("wblb", COLUMNS)
+                      + ["wbl_r", "wblb_r"] + bus("D", COLUMNS) + bus("Q", COLUMNS)
+                      + ["sae_i", "wde_i", "detect", "VDD_COL", "VSS", "zapsram8_columns"]))
     lines.append(".ends zapsram8_core")
     return "\n".join(lines) + "\n"
 

@@ -33,18 +33,22 @@ C {devices/opin.sym} 1900 2870 0 0 {name=p25 lab=IDLE}
 C {devices/iopin.sym} 140 0 0 1 {name=p26 lab=VDD}
 C {devices/iopin.sym} 140 400 0 1 {name=p27 lab=VSS}
 T {1. Precharge and park interlock} 0 -120 0 0 0.3 0.3 {}
-T {Pull-ups 4 in series, because every
-precharge waits for this rise.
-Pull-downs 1.} 530 95 0 0 0.2 0.2 {}
-T {8/3 drives 17 precharge
-gates of 1.5 and the
-15 fF spine} 1050 95 0 0 0.2 0.2 {}
-T {Pull-ups 1.5. The PRE_N_I nfet is
+T {Pull-ups 2 in series. Every
+precharge waits for this rise, but
+read energy pays for it in every
+read. Pull-downs 1.} 530 95 0 0 0.2 0.2 {}
+T {4/1 drives 17 precharge
+gates of 1.5 and the spine.
+Sized down for read energy,
+which cost no read access} 1050 95 0 0 0.2 0.2 {}
+T {Pull-ups 0.84. The PRE_N_I nfet is
 0.42/0.5, long, so PARK_I rises only
 once PRE_N_I is near VDD (break
 before make).} 530 615 0 0 0.2 0.2 {}
-T {4/3 drives 17 park
-gates and the spine} 1050 615 0 0 0.2 0.2 {}
+T {2/1.5 drives 17 park gates of
+0.42 and the spine. Park toggles
+every read, and its timing waits
+for idle, not the sense path} 1050 615 0 0 0.2 0.2 {}
 N 140 0 1030 0 {}
 N 140 400 1030 400 {}
 N 400 0 400 50 {}
@@ -115,31 +119,31 @@ N 1250 690 1300 690 {}
 N 1250 690 1250 480 {}
 N 1250 480 40 480 {}
 N 40 480 40 240 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 80 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 160 0 0 {name=M2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 80 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 160 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 330 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 330 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 700 230 0 0 {name=l1 sig_type=std_logic lab=PRE_N_X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 80 0 0 {name=M5 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 330 0 0 {name=M6 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 80 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 330 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 520 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 140 920 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 600 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 600 0 0 {name=M8 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 600 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 600 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 770 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 850 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 700 690 0 0 {name=l4 sig_type=std_logic lab=PARK_X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 600 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=M12 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 600 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=M12 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {2. Read wordline enable} 1500 -120 0 0 0.3 0.3 {}
 T {RWL_EN 1.68/0.15 next to the output, PRE_N_I
 1.0/0.5 below it. The long input raises the
 trip point, so a read wordline rises only once
 precharge is off at the far end of its spine.
 Pull-ups 1.68.} 2030 215 0 0 0.2 0.2 {}
-T {8/3 drives 17 wordline-driver
-NANDs and the spine within
-0.4 ns at ss} 2550 215 0 0 0.2 0.2 {}
+T {3/1 drives 16 row slices'
+NANDs and the drawn spine.
+Sized down for read energy} 2550 215 0 0 0.2 0.2 {}
 N 1600 0 2530 0 {}
 N 1600 400 2530 400 {}
 N 1720 0 1720 50 {}
@@ -179,8 +183,8 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 80 0 0 {name=M14 W=1.68 L=0.15 nf=1 mult
 C {sky130_fd_pr/nfet_01v8.sym} 1880 250 0 0 {name=M15 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 330 0 0 {name=M16 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 2200 170 0 0 {name=l8 sig_type=std_logic lab=RWL_EN_X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 80 0 0 {name=M17 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=M18 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 80 0 0 {name=M17 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {3. Write wordline enable} 1500 440 0 0 0.3 0.3 {}
 T {WWL_EN 1.68/0.15 next to the output, WBLB_R
 1.0/0.5 below it. A write wordline rises only
@@ -681,7 +685,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 4300 1880 0 0 {name=M35 W=4 L=0.15 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 4300 2210 0 0 {name=M36 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {8. Idle} 0 2440 0 0 0.3 0.3 {}
 T {WWL_R 1.5 pull-down, RWL_R and SAE_I 0.42,
-pull-ups 3 in series, WWL_R next to the output.
+pull-ups 2 in series, WWL_R next to the output.
 The wide WWL_R pull-down puts the trip point
 low, so IDLE_EARLY rises only once WWL_R is
 near VSS.} 810 2600 0 0 0.2 0.2 {}
@@ -743,9 +747,9 @@ C {devices/lab_pin.sym} 200 3060 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 2840 0 0 {name=l41 sig_type=std_logic lab=SAE_I}
 C {devices/lab_pin.sym} 420 2840 0 0 {name=l42 sig_type=std_logic lab=RWL_R}
 C {devices/lab_pin.sym} 600 2840 0 0 {name=l43 sig_type=std_logic lab=WWL_R}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 2640 0 0 {name=M93 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 2720 0 0 {name=M94 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 2800 0 0 {name=M95 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 2640 0 0 {name=M93 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 2720 0 0 {name=M94 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 2800 0 0 {name=M95 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 2980 0 0 {name=M96 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 2980 0 0 {name=M97 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2980 0 0 {name=M98 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -46,11 +46,14 @@ T {Minimum, hvt for standby} 1440 225 0 0 0.2 0.2 {}
 T {Minimum, hvt for standby} 1440 305 0 0 0.2 0.2 {}
 T {Minimum} 1440 425 0 0 0.2 0.2 {}
 T {Minimum} 1440 505 0 0 0.2 0.2 {}
-T {Hvt 2/0.15, for a clock to Q of
-0.60 ns at ss into 16 fF} 1870 265 0 0 0.2 0.2 {}
-T {0.84/0.15, as M19} 1870 465 0 0 0.2 0.2 {}
-T {Hvt 1.26/0.15. The header, the slave
-and the feedback clocks load SAE_B.} 550 835 0 0 0.2 0.2 {}
+T {Hvt 2/0.15, for the slice's clock to
+Q of 0.8 ns at ss on the drawn Q
+wire and the pin's 10 fF} 1870 265 0 0 0.2 0.2 {}
+T {Minimum, for read energy. Q's fall
+stays inside the slice's 0.8 ns at ss} 1870 465 0 0 0.2 0.2 {}
+T {Hvt 0.84/0.15, for read energy.
+The header, the slave and the
+feedback clocks load SAE_B.} 550 835 0 0 0.2 0.2 {}
 T {Minimum. The fall of SAE_B is not
 on the clock to Q path.} 550 1045 0 0 0.2 0.2 {}
 N 60 -460 420 -460 {lab=VDD}
@@ -282,7 +285,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 860 0 0 {name=M3
-W=1.26
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -604,7 +607,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1720 480 0 0 {name=M28
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1

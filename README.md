@@ -16,10 +16,13 @@ driver has driven its pair, and ends after a write replica delay. Whatever
 the clock does next, every wordline ends low.
 
 The core is transistor level: the bitcell array with its replica row and
-column and its precharge row of 17, a static 4-to-16 decoder with read and
-write wordline drivers, skewed-inverter sense stages with output registers,
-differential write drivers, and core_ctrl with the control buffers,
-interlocks, replica detector, write replica delay and address hold. A
+column and its precharge row of 17, two 2-to-4 predecoders, sixteen row
+slices with each row's final decoder gate and its read and write wordline
+drivers, seventeen column slices with skewed-inverter sense stages, output
+registers and differential write drivers (the replica column's slice holds
+the replica sense in place of a sense stage), and core_ctrl with the control
+buffers, interlocks, read done, write replica delay and address hold. The
+array and both slices are drawn. A
 synthesisable SystemVerilog controller latches the request and sets a read
 or write flop at the rising edge, which DONE clears. It is synthesised onto
 sky130_fd_sc_hd and simulated as the kit cells' transistors.
@@ -33,11 +36,11 @@ sky130_fd_sc_hd and simulated as the kit cells' transistors.
        pre_n park rwl_en sae wwl_en wde addr[3:0] done   idle
          |    |    |    |    |    |    |          |      |
  +-------v----v----v----v----v----v----v-----------------------+
- |  zapsram8_core   core_ctrl (buffers, interlocks, replica det) |
- |  decoder 4:16 --> wl_driver x16 --> RWL[15:0] WWL[15:0]      |
+ |  zapsram8_core   core_ctrl (buffers, interlocks, read done)  |
+ |  predecoder 2:4 x2 --> row slice x16 --> RWL[15:0] WWL[15:0] |
  |  array: 16 x 16 bitcell, replica row and column,            |
  |         precharge row of 17                                 |
- |  write_driver x17          sense x16 (skewed inv, latch)     |
+ |  column slice x16 (sense, write driver), replica slice       |
  +----^------------------------------------------+-------------+
       D[15:0]                                    Q[15:0]
 ```
@@ -167,8 +170,7 @@ blocks as below, from the same run.
 ## 2. Blocks
 
 Each block is one xschem schematic drawn with wires, with the reasons for
-its sizes written beside its devices. Only the array and the core's top
-level are typed out, by scripts/gen_core.py. The table below lists the
+its sizes written beside its devices. The table below lists the
 device choices that set the figures above. The device deck of
 `make devices` gave the off currents behind them, and the sense and
 core_ctrl trip points come from DC sweeps of their block decks, all on
@@ -179,16 +181,22 @@ the schematic.
 | bitcell | Pull-ups pfet_01v8 0.42/0.35, which leak 7 pA at ff where a 0.42/0.15 leaks 3.7 nA. Pull-downs and write pair nfet_01v8 0.42/0.15. Read buffer two nfet_01v8_lvt 0.42/0.15, 124 uA each at ss |
 | replica cells | The bitcell with its storage tied. The active replica cell stores 1, the dummies store 0, and the replica row's write wordline is tied low |
 | precharge | pfet_01v8_hvt 1.5/0.15 precharge, nfet_01v8 0.42/0.15 park |
-| decoder | Two 2-to-4 predecoders of NAND2 and 16 NOR2 final gates, all pull-ups pfet_01v8_hvt |
+| predecoder | Two 2-to-4 predecoders of NAND2 with inverters, 2 um devices for the 17 to 22 fF predecoded lines of the row slice, all pull-ups pfet_01v8_hvt |
+| row | NOR2 final gate with pfet_01v8_hvt 1.68 um pull-ups in series and 0.55 um pull-downs, then the wordline driver |
 | wl_driver | NAND2 and inverter for each wordline. RWL driver pfet_01v8_hvt 4 um over nfet_01v8 1.5 um, WWL driver 6 um over 2.5 um |
-| sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5 under a pfet_01v8_hvt 2/0.15 header that conducts only while SAE is high, trip point 0.47 to 0.57 of VDD. An nfet_01v8 0.42/0.5 holds SO low while SAE is low. Master-slave register of clocked inverters that samples at the fall of SAE, Q buffer 2 um over 1 um |
+| sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5 under a pfet_01v8_hvt 0.84/0.15 header that conducts only while SAE is high, trip point 0.47 to 0.56 of VDD. Master-slave register of clocked inverters that samples at the fall of SAE, with a local SAE_B inverter of 0.84 over 0.42 um and slave inputs of 1.26 um. Q buffer 2 um over 0.42 um |
+| replica sense | The sense stage's skewed inverter on the replica bitline under a pfet_01v8_hvt 0.84/0.15 header gated by the replica bitline itself, trip point 0.36 to 0.51 of VDD, then the master's clocked inverter held open and a 2 um over 0.84 um driver onto DETECT |
 | write_driver | Clocked-inverter D latch closed while WDE is high, NAND2 gates and drivers pfet_01v8_hvt 3 um over nfet_01v8 1 um. A seventeenth driver with D low drives the replica column |
-| core_ctrl | Break-before-make between precharge and park. RWL_EN_I waits for PRE_N_I and WWL_EN_I for the replica column's WBLB_R, each through a long-channel NAND input. Replica detector pfet_01v8_hvt 0.42/0.15 against nfet_01v8 2/0.15, trip point 0.34 to 0.46 of VDD, and two long-channel inverters. Write replica delay of four 0.42/0.5 inverters. SAE_I ends on DONE. IDLE from a NOR3 of the replica wordlines and SAE_I. Address latches transparent only while IDLE is high and no access enable is |
+| core_ctrl | Break-before-make between precharge and park. RWL_EN_I waits for PRE_N_I and WWL_EN_I for the replica column's WBLB_R, each through a long-channel NAND input. Spine drivers sized for read energy: PRE_N_I 4 over 1 um, RWL_EN_I 3 over 1 um, SAE_I 4 over 3 um, PARK_I 2 over 1.5 um. Read done from DETECT and the replica wordline. Write replica delay of four 0.42/0.5 inverters. SAE_I ends on DONE. IDLE from a NOR3 of the replica wordlines and SAE_I. Address latches transparent only while IDLE is high and no access enable is |
 | zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtn_1 input latches, two dfrtp_1 access flops cleared by DONE, one dlxtn_1 that holds WDE until IDLE, 13 gates and a buffer, 251 um2, written flat as transistors with junction areas |
 
 Every peripheral PMOS that is off in standby or idle is pfet_01v8_hvt. The
 sense stage's pfet_01v8_lvt pull-up sits under its hvt header, so it leaks
-nothing while the read bitline is precharged.
+nothing while the read bitline is precharged. The schematics of the
+predecoder, row, replica sense and column slice are drawn in xschem like
+the others, and scripts/gen_core.py types out only the regular netlists:
+the array, the sixteen row slices, the seventeen column slices and the
+core's top level.
 
 ## 3. Layout
 
@@ -198,7 +206,7 @@ cell, and the array with the replica column on its far side from the
 wordline drivers, the replica row on its far side from the sense stages
 and the precharge row of 17 above it. `make layout` writes
 build/layout/array/zapsram8_array.gds, and `make views` renders the two views
-below from it.
+below from it, with the row and column slice views further down.
 
 The bitcell is 2.46 um wide and 4.07 um tall, 10.01 um2. Its write strip
 runs across the cell with the two pull-downs between the write pair, the
@@ -217,6 +225,35 @@ um2 by the area figure of the array's sign-off in the run above, which is
 ![Array](doc/array_layout.png)
 
 ![Bitcell](doc/bitcell_layout.png)
+
+layout/zapsram8_rows.tcl draws the row slice on the array's 4.07 um row
+pitch, mirrored in pairs like the array, abutting its left edge. Each row
+slice is 8.43 um wide and holds the row's NOR2 final gate, the two
+wordline NAND2s and the read and write wordline drivers, drawn as fingers
+of 2 um. The predecoded lines, RWL_EN and WWL_EN run up the slice in
+metal 2, and two tracks on its outer edge are left for PRE_N_I and
+PARK_I. layout/zapsram8_columns.tcl draws the column slice on the 2.46 um
+column pitch, abutting the array's bottom edge: the write driver next to
+the array, then the sense stage, 30.79 um in all, with D and Q at the
+slice's own bottom edge under their column and SAE, WDE and DETECT across
+all seventeen slices in metal 3. The replica column's slice holds the
+replica sense in the sense stage's place. The sixteen row slices cover
+8.43 um by 65.63 um and the seventeen column slices 43.82 um by 30.79 um.
+
+![Row slice](doc/row_layout.png)
+
+![Column slice](doc/column_layout.png)
+
+signoff/rows.toml and signoff/columns.toml sign off each slice block with
+the drawn array as its load: DRC, LVS, and one row each on the extracted
+slice and array at tt, ss and ff. The row slice's row runs from RWL_EN at
+50% to RWL15 at 50%, at most 0.6 ns at ss, and the column slice's from
+SAE falling at 50% to Q at 90% of VDD on the slice's extracted Q wire and
+10 fF, at most 0.8 ns at ss. A planted fault in the row slice's script
+lands one row's predecoded input on the wrong line, and LVS catches it.
+The kit's KLayout deck and Magic's full rules found no fault in the array
+with both slices placed by Magic as the core places them (design note
+4.6).
 
 signoff/array.toml signs off the array alone at tt, ss and ff: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS against
