@@ -50,7 +50,7 @@ DRAWN      := array rows columns
 layout: $(foreach block,$(DRAWN),$(BUILD)/layout/$(block)/zapsram8_$(block).gds)
 
 define drawn_block
-$(BUILD)/layout/$(1)/zapsram8_$(1).gds: layout/zapsram8_$(1).tcl
+$(BUILD)/layout/$(1)/zapsram8_$(1).gds: layout/zapsram8_$(1).tcl layout/zapsram8_draw.tcl
 	rm -rf $(BUILD)/layout/$(1)
 	mkdir -p $(BUILD)/layout/$(1)
 	cd $(BUILD)/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/zapsram8_$(1).tcl < /dev/null > magic.log 2>&1

@@ -16,10 +16,7 @@ set pre_height  3.58
 set columns     16
 set rows        16
 
-proc rect {layer x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $layer
-}
+source [file join [file dirname [info script]] zapsram8_draw.tcl]
 
 # A tap row across the cell, with its contacts carried up to metal 1
 proc tap_row {tap contact bottom top positions} {
@@ -31,20 +28,6 @@ proc tap_row {tap contact bottom top positions} {
         rect $contact $x $low [expr {$x + 0.17}] $high
         rect mcon     $x $low [expr {$x + 0.17}] $high
     }
-}
-
-# A label in the array needs paint of its own under it, so each one
-# sits on a 0.1 um square inside the wire that it names.
-proc tag {name layer x y} {
-    rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc place {cell name x y orient} {
-    box 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
 }
 
 # ------------------------------------------------------------------

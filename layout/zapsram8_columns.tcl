@@ -80,26 +80,7 @@ set tracks {0.37 0.80 1.23 1.66 2.09}
 # ------------------------------------------------------------------
 # Procedures
 # ------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box {*}[lmap value [list $xa $ya $xb $yb] {format %.3fum $value}]
-    paint $layer
-}
-
-proc tag {name layer x y} {
-    rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc place {cell name x y orient} {
-    box 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+source [file join [file dirname [info script]] zapsram8_draw.tcl]
 
 proc track {index} {
     lindex $::tracks $index

@@ -31,24 +31,7 @@ set low_y     2.03
 set high_y    2.49
 set pullup_y  3.49
 
-proc rect {layer x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $layer
-}
-
-# A label needs paint of its own under it, so each one sits on a 0.1 um
-# square inside the wire that it names.
-proc tag {name layer x y} {
-    rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-proc place {cell name x y orient} {
-    box 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+source [file join [file dirname [info script]] zapsram8_draw.tcl]
 
 # A column of diffusion contacts from bottom upwards, 0.34 apart
 proc contacts {type x bottom top} {
