@@ -93,21 +93,22 @@ check:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole; the last line of each is its verdict.
-# Each macro simulation holds about 2.5 GB, because the kit's models take
-# about 0.8 MB a transistor, so the workers are capped at seven. The
-# blocks' own configurations are short and run beside the macro's on one
-# worker each, and their output follows the macro's.
-MACRO       := signoff/zapsram8.toml
+# Each macro simulation holds about 2.8 GB, because the kit's models take
+# about 0.8 MB a transistor. The blocks' own configurations are short and
+# run one after another on one worker beside the macro's, whose workers
+# are capped at six so that both fit in 24 GB. Their output follows the
+# macro's.
+MACRO         := signoff/zapsram8.toml
 BLOCK_CONFIGS := $(filter-out $(MACRO),$(CONFIGS))
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 7 ? n : 7 )))
+SIGNOFF_JOBS  ?= $(shell n=$$(nproc); echo $$(( n < 7 ? (n > 1 ? n - 1 : 1) : 6 )))
 
 signoff: all
 	@mkdir -p $(BUILD)/signoff-runs
-	@for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run -j 1 $$config > $(BUILD)/signoff-runs/$$name.log 2>&1; \
-	    echo $$? > $(BUILD)/signoff-runs/$$name.status ) & \
-	done; \
+	@( for config in $(BLOCK_CONFIGS); do \
+	     name=$$(basename $$config .toml); \
+	     signoff run -j 1 $$config > $(BUILD)/signoff-runs/$$name.log 2>&1; \
+	     echo $$? > $(BUILD)/signoff-runs/$$name.status; \
+	   done ) & \
 	status=0; \
 	echo "=== signoff run $(MACRO)"; \
 	signoff run -j $(SIGNOFF_JOBS) $(MACRO) || status=1; \
