@@ -37,21 +37,27 @@ core.
        pre_n park rwl_en sae wwl_en wde addr[3:0] done   idle
          |    |    |    |    |    |    |          |      |
  +-------v----v----v----v----v----v----v-----------------------+
- |  zapsram8_core   core_ctrl (buffers, interlocks, replica det) |
- |  decoder 4:16 --> wl_driver x16 --> RWL[15:0] WWL[15:0]      |
+ |  zapsram8_core   core_ctrl (buffers, interlocks, read done)  |
+ |  predecoder 2:4 x2 --> row slice x16 (drawn) --> RWL, WWL    |
  |  array: 16 x 16 bitcell, replica row and column,            |
  |         precharge row of 17 (drawn)                         |
- |  write_driver x17          sense x16 (skewed inv, latch)     |
+ |  column slice x16 and replica slice (drawn)                 |
  +----^------------------------------------------+-------------+
       D[15:0]                                    Q[15:0]
 
 Every figure below names the run that made it and whether it comes from
 the real-number model, the schematic or the extracted array. "CI run"
 means the `signoff run signoff/zapsram8.toml` that `.ci/run` ran on a fresh
-clone of main at commit b2f18c8 on 2026-12-24. In that run every macro bench simulates
-the array extracted from its layout (capacitance only) with the other
-blocks as schematics with junction areas, and the controller as its
-synthesised netlist over the kit cells' transistors.
+clone of main at commit b2f18c8 on 2026-12-24, which signed off before the
+row and column slices were drawn. Sections 4 to 9 and 11 give that run's
+figures, and the block diagram and section 10 the macro as it is now.
+Section 12 gives the figures measured so far on the drawn slices, where
+read access at ss is about 0.7 ns longer and read energy 0.6 pJ higher. In that run every macro bench simulates
+the array and the row and column slices extracted from their layouts
+(capacitance only), with core_ctrl and the predecoders as schematics with
+junction areas and 15 fF estimates on the spines that run through the
+corner, and the controller as its synthesised netlist over the kit cells'
+transistors.
 
 2. Pins
 -------
@@ -205,8 +211,10 @@ stopped at either level. Every wordline is then low, the read and write
 bitlines are at VSS, precharge is off and Q keeps the last read. The
 standby_leakage bench takes the worst of the clock stopped low and high
 after a read, a write and a deselected cycle, with all-zero, all-one and
-checkerboard data. Idle, a clock stopped with CEN low, keeps the read
-bitlines precharged and is held to the same limit.
+checkerboard data. Idle, the clock stopped low with CEN low, keeps the
+read bitlines precharged and is held to the same limit. A clock stopped
+high after a read parks the bitlines, because the controller keeps
+precharge off for the rest of a high phase in which a read ran.
 
 The worst stop in the CI run was the clock stopped high after a read
 with all ones stored, 55.2 nA at ff, 1.98 V, 85 C, against the limit of
@@ -319,9 +327,29 @@ the same column pitch. The bitcell is 2.46 um by 4.07 um (10.01 um2). The
 array with its supply straps is 43.82 um by 73.07 um, 3,201.9 um2 or
 12.5 um2 per data bit, clean in the kit's KLayout DRC deck and in Magic's
 full rules, and LVS-matched to its schematic (signoff/array.toml, CI
-run). The periphery and the controller are not drawn.
+run).
 
 .. image:: array_layout.png
+
+The row slice holds one row's NOR2 final decoder gate and its read and
+write wordline gates and drivers on the 4.07 um row pitch, mirrored in
+pairs like the array, and abuts the array's left edge. Each is 8.43 um
+wide, and the sixteen cover 8.43 um by 65.63 um. The column slice holds
+one column's write driver next to the array and its sense stage below,
+2.46 um wide and 30.79 um tall, with D and Q at its own bottom edge. The
+replica column's slice holds the replica sense in the sense stage's
+place, and the seventeen with their supply straps cover 43.82 um by
+30.79 um. SAE, WDE and DETECT run across the slices in metal 3. Each
+slice block is clean in both DRC decks and LVS-matched to its typed-out
+netlist of xschem blocks, with the drawn array as its load
+(signoff/rows.toml and signoff/columns.toml, CI run). The array with both
+slices placed by Magic as the core places them was clean in the kit's
+KLayout deck and in Magic's full rules. The corner with core_ctrl and the
+predecoders, and the controller, are not drawn yet.
+
+.. image:: row_layout.png
+
+.. image:: column_layout.png
 
 11. Multi-threshold read buffer
 -------------------------------
@@ -342,3 +370,31 @@ cells is 1.42% of VDD at ff, 1.98 V, 85 C against 30%, the bitlines are
 parked in standby so the read stacks draw nothing there, and the idle
 state's 55.2 nA, of which the precharge row with the read stacks of ones
 takes 28.0 nA, is 3.7% of the 1.5 uA limit (extracted array, CI run).
+
+12. Figures on the drawn slices
+-------------------------------
+
+The table below gives the figures measured with the array and the row and
+column slices extracted, capacitance only, from the `.ci/run` on commit
+8e790e6 (CI) and from single benches run with `signoff sim` on the fixed
+sources where that run lost them. The README's results section says why
+that run did not sign off.
+
+============================================ ========== ========== ======================
+Figure                                       Limit      Value      Run
+============================================ ========== ========== ======================
+Read access at ss, 4 ns high phase (ns)      at most 8  5.40       read_access, ss
+Read access at ss, 8 ns high phase (ns)      at most 8  5.41       CI
+Read energy at tt (pJ)                       at most 6  5.95       CI
+Standby current at ff, 1.98 V, 85 C (nA)     1,500      56.1       CI
+Row slice, RWL_EN to RWL15 at ss (ns)        0.6        0.30       CI, rows
+Column slice, SAE to Q at 90% at ss (ns)     0.8        0.73       CI, columns
+Least read margin, 30 samples (ns)           at least 0 0.171      CI
+============================================ ========== ========== ======================
+
+Read energy splits over the blocks' supplies into 0.61 pJ in the
+controller, 1.59 pJ in core_ctrl, 0.27 pJ in the predecoders and row
+slices, 1.49 pJ in the precharge row and 1.99 pJ in the column slices with
+the 16 Q loads. After a read that ends in the high phase, the bitlines park
+until CLK falls and precharge starts in the low phase, so the low phase
+must hold the precharge of a parked bitline, 1.0 ns at ss.

@@ -78,22 +78,24 @@ iprobe_r   xcore.rbl_r 0 pwl(0 0 2.5n 0 2.51n {i_probe} 4.5n {i_probe} 4.51n 0)
 * Every row holds ones. Each output latch holds 0, so that the read of
 * ones toggles every Q, as the read energy bench's word does.
 .include cells_ones.spice
-.ic v(xcore.xcolumns.xsense0.master)=0 v(xcore.xcolumns.xsense0.master_b)={vdd} v(xcore.xcolumns.xsense0.slave)=0 v(xcore.xcolumns.xsense0.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense1.master)=0 v(xcore.xcolumns.xsense1.master_b)={vdd} v(xcore.xcolumns.xsense1.slave)=0 v(xcore.xcolumns.xsense1.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense2.master)=0 v(xcore.xcolumns.xsense2.master_b)={vdd} v(xcore.xcolumns.xsense2.slave)=0 v(xcore.xcolumns.xsense2.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense3.master)=0 v(xcore.xcolumns.xsense3.master_b)={vdd} v(xcore.xcolumns.xsense3.slave)=0 v(xcore.xcolumns.xsense3.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense4.master)=0 v(xcore.xcolumns.xsense4.master_b)={vdd} v(xcore.xcolumns.xsense4.slave)=0 v(xcore.xcolumns.xsense4.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense5.master)=0 v(xcore.xcolumns.xsense5.master_b)={vdd} v(xcore.xcolumns.xsense5.slave)=0 v(xcore.xcolumns.xsense5.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense6.master)=0 v(xcore.xcolumns.xsense6.master_b)={vdd} v(xcore.xcolumns.xsense6.slave)=0 v(xcore.xcolumns.xsense6.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense7.master)=0 v(xcore.xcolumns.xsense7.master_b)={vdd} v(xcore.xcolumns.xsense7.slave)=0 v(xcore.xcolumns.xsense7.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense8.master)=0 v(xcore.xcolumns.xsense8.master_b)={vdd} v(xcore.xcolumns.xsense8.slave)=0 v(xcore.xcolumns.xsense8.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense9.master)=0 v(xcore.xcolumns.xsense9.master_b)={vdd} v(xcore.xcolumns.xsense9.slave)=0 v(xcore.xcolumns.xsense9.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense10.master)=0 v(xcore.xcolumns.xsense10.master_b)={vdd} v(xcore.xcolumns.xsense10.slave)=0 v(xcore.xcolumns.xsense10.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense11.master)=0 v(xcore.xcolumns.xsense11.master_b)={vdd} v(xcore.xcolumns.xsense11.slave)=0 v(xcore.xcolumns.xsense11.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense12.master)=0 v(xcore.xcolumns.xsense12.master_b)={vdd} v(xcore.xcolumns.xsense12.slave)=0 v(xcore.xcolumns.xsense12.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense13.master)=0 v(xcore.xcolumns.xsense13.master_b)={vdd} v(xcore.xcolumns.xsense13.slave)=0 v(xcore.xcolumns.xsense13.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense14.master)=0 v(xcore.xcolumns.xsense14.master_b)={vdd} v(xcore.xcolumns.xsense14.slave)=0 v(xcore.xcolumns.xsense14.slave_b)={vdd}
-.ic v(xcore.xcolumns.xsense15.master)=0 v(xcore.xcolumns.xsense15.master_b)={vdd} v(xcore.xcolumns.xsense15.slave)=0 v(xcore.xcolumns.xsense15.slave_b)={vdd}
+* The column slices are extracted, and the extraction names a net inside
+* a sense stage by the stage and the net joined with an underscore.
+.ic v(xcore.xcolumns.xsense0_master)=0 v(xcore.xcolumns.xsense0_master_b)={vdd} v(xcore.xcolumns.xsense0_slave)=0 v(xcore.xcolumns.xsense0_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense1_master)=0 v(xcore.xcolumns.xsense1_master_b)={vdd} v(xcore.xcolumns.xsense1_slave)=0 v(xcore.xcolumns.xsense1_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense2_master)=0 v(xcore.xcolumns.xsense2_master_b)={vdd} v(xcore.xcolumns.xsense2_slave)=0 v(xcore.xcolumns.xsense2_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense3_master)=0 v(xcore.xcolumns.xsense3_master_b)={vdd} v(xcore.xcolumns.xsense3_slave)=0 v(xcore.xcolumns.xsense3_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense4_master)=0 v(xcore.xcolumns.xsense4_master_b)={vdd} v(xcore.xcolumns.xsense4_slave)=0 v(xcore.xcolumns.xsense4_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense5_master)=0 v(xcore.xcolumns.xsense5_master_b)={vdd} v(xcore.xcolumns.xsense5_slave)=0 v(xcore.xcolumns.xsense5_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense6_master)=0 v(xcore.xcolumns.xsense6_master_b)={vdd} v(xcore.xcolumns.xsense6_slave)=0 v(xcore.xcolumns.xsense6_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense7_master)=0 v(xcore.xcolumns.xsense7_master_b)={vdd} v(xcore.xcolumns.xsense7_slave)=0 v(xcore.xcolumns.xsense7_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense8_master)=0 v(xcore.xcolumns.xsense8_master_b)={vdd} v(xcore.xcolumns.xsense8_slave)=0 v(xcore.xcolumns.xsense8_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense9_master)=0 v(xcore.xcolumns.xsense9_master_b)={vdd} v(xcore.xcolumns.xsense9_slave)=0 v(xcore.xcolumns.xsense9_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense10_master)=0 v(xcore.xcolumns.xsense10_master_b)={vdd} v(xcore.xcolumns.xsense10_slave)=0 v(xcore.xcolumns.xsense10_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense11_master)=0 v(xcore.xcolumns.xsense11_master_b)={vdd} v(xcore.xcolumns.xsense11_slave)=0 v(xcore.xcolumns.xsense11_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense12_master)=0 v(xcore.xcolumns.xsense12_master_b)={vdd} v(xcore.xcolumns.xsense12_slave)=0 v(xcore.xcolumns.xsense12_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense13_master)=0 v(xcore.xcolumns.xsense13_master_b)={vdd} v(xcore.xcolumns.xsense13_slave)=0 v(xcore.xcolumns.xsense13_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense14_master)=0 v(xcore.xcolumns.xsense14_master_b)={vdd} v(xcore.xcolumns.xsense14_slave)=0 v(xcore.xcolumns.xsense14_slave_b)={vdd}
+.ic v(xcore.xcolumns.xsense15_master)=0 v(xcore.xcolumns.xsense15_master_b)={vdd} v(xcore.xcolumns.xsense15_slave)=0 v(xcore.xcolumns.xsense15_slave_b)={vdd}
 
 * ------------------------------------------------------------------
 * Run
@@ -101,7 +103,7 @@ iprobe_r   xcore.rbl_r 0 pwl(0 0 2.5n 0 2.51n {i_probe} 4.5n {i_probe} 4.51n 0)
 .tran 0.05n 40n uic
 .save v(pre_n) v(rwl_en) v(sae) v(wwl_en) v(done) v(idle) v(q15)
 + v(xcore.rbl0) v(xcore.rbl15) v(xcore.rbl_r) v(xcore.rwl15) v(xcore.rwl_r) v(xcore.wwl15)
-+ v(xcore.sae_i) v(xcore.xcolumns.xsense15.so) v(xcore.xarray.qb15_15)
++ v(xcore.sae_i) v(xcore.xcolumns.xsense15_so) v(xcore.xarray.qb15_15)
 + i(vcell) i(vpre) i(vrow) i(vcol) i(vctrl)
 
 .control
@@ -122,7 +124,7 @@ iprobe_r   xcore.rbl_r 0 pwl(0 0 2.5n 0 2.51n {i_probe} 4.5n {i_probe} 4.51n 0)
   meas tran rwl_up       when v(xcore.rwl15)=half rise=1 from=10n to=16n
   meas tran rwl_r_up     when v(xcore.rwl_r)=half rise=1 from=10n to=16n
   meas tran rbl_trip     when v(xcore.rbl15)=v_trip fall=1 from=10n to=16n
-  meas tran so_up        when v(xcore.xcolumns.xsense15.so)=half rise=1 from=10n to=16n
+  meas tran so_up        when v(xcore.xcolumns.xsense15_so)=half rise=1 from=10n to=16n
   meas tran rbl_r_trip   when v(xcore.rbl_r)=v_detect fall=1 from=10n to=16n
   meas tran done_up      when v(done)=half rise=1 from=10n to=16n
   meas tran sae_i_up     when v(xcore.sae_i)=half rise=1 from=10n to=16n

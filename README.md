@@ -51,84 +51,87 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
 operating conditions, timing, energy, standby current, hold margin and
 layout with their curves.
 
-The figures below come from the `signoff run signoff/zapsram8.toml` that
-`.ci/run` ran through `make test` on a fresh clone of main at commit
-b2f18c8 on 2026-12-24, which ended in SIGNOFF PASS in 39 min 1 s on 8
-cores, over the 30-minute target (design note 3.10). The same run's `signoff run signoff/array.toml` ended in SIGNOFF PASS. Every
-macro bench simulates the array extracted from its layout, capacitance
-only, with the other blocks as schematics with junction areas and
-estimated control spine loads. The column "Netlist" says which.
+The last full run of `.ci/run` on a fresh clone, at commit 8e790e6 on
+2026-12-25, took 36 min 1 s on 8 cores and did not sign off. signoff/array.toml,
+signoff/rows.toml and signoff/columns.toml each ended in SIGNOFF PASS, but
+signoff/zapsram8.toml ended in SIGNOFF FAIL for two reasons, both fixed
+since. The out-of-memory killer stopped ngspice in function_full,
+read_access, write_time, rbl_droop and one corner of function_corners,
+because the block configurations ran beside seven macro workers while a
+design run of the column slice was also simulating (the Makefile now runs
+them one after another beside six). The model, the controller's bench,
+reset test and flow stopped at an initial condition in the model's core
+deck that named a sense stage's nets as in the schematic, where the
+extracted column slice joins them with an underscore. The figures below
+name their run: "CI" for that run, and a command for the benches it lost,
+run on the fixed sources. Of the CI run's time, the 224 ngspice runs
+whose logs print their elapsed time sum to 39.4 minutes; the others, the
+flow, DRC and LVS were not timed, so the CPU-minutes of the whole run are
+not known. The signed-off run before the slices took 39 minutes. Every macro bench simulates the array and the
+row and column slices extracted from their layouts, capacitance only,
+with core_ctrl and the predecoders as schematics.
 
-| Row | Limit | Netlist | tt | ss | ff | sf | fs |
+| Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| function_full (bits) | at least 512 | extracted array | 512 | | | | |
-| function_low_vdd, 1.35 V (bits, stretch) | at least 512 | extracted array | 512 | | | | |
-| function_corners (bits, RTL controller in Icarus) | at least 32 | extracted array | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | at most 8 | extracted array | 2.33 | 4.72 | 1.88 | 4.08 | 3.38 |
-| read_access_long_high, 8 ns high phase (ns) | at most 8 | extracted array | | 4.72 | | | |
-| write_time (ns) | at most 4 | extracted array | 0.12 | 0.28 | 0.08 | 0.21 | 0.21 |
-| rbl_droop (%) | at most 30 | extracted array | | | 1.42 | | |
-| standby_leakage (uA, stretch 0.5) | at most 1.5 | extracted array | | | 0.055 | | |
-| read_energy (pJ) | at most 6 | extracted array | 5.33 | | | | |
-| model_read_access, model against transistors (%) | at most 15 | model, extracted array | 1.6 | 2.5 | 2.7 | 2.7 | 1.6 |
-| replica_bitline_fall_schematic (ns) | at most 0.8 | schematic | 0.24 | 0.41 | 0.20 | 0.27 | 0.40 |
-| replica_bitline_fall, array alone (ns) | at most 0.8 | extracted array | 0.20 | 0.34 | 0.16 | | |
+| function_corners (bits) | at least 32 | CI, and `signoff sim ... function_corners --corner ss` | 32 | 32 | 32 | 32 | 32 |
+| read_access (ns) | at most 8 | `signoff sim ... read_access --corner ss` on 54c7183 | | 5.40 | | | |
+| read_access_long_high, 8 ns high phase (ns) | at most 8 | CI | | 5.41 | | | |
+| standby_leakage (uA, stretch 0.5) | at most 1.5 | CI | | | 0.056 | | |
+| read_energy (pJ) | at most 6 | CI | 5.95 | | | | |
+| replica_bitline_fall_schematic (ns) | at most 0.8 | CI | | 0.42 | 0.20 | | |
+| row_read_wordline, row slice (ns) | at most 0.6 | CI, signoff/rows.toml | | 0.30 | | | |
+| column_clock_to_q, column slice (ns) | at most 0.8 | CI, signoff/columns.toml | 0.33 | 0.73 | 0.25 | | |
+| replica_bitline_fall, array alone (ns) | at most 0.8 | CI, signoff/array.toml | 0.20 | 0.34 | 0.16 | | |
 
-The last row is signoff/array.toml's, which runs the array alone at tt, ss
-and ff.
+Read energy splits over the blocks' own supplies as below (CI, tt).
 
-The model row compares the real-number model (rtl/zapsram8_model.sv)
-with the transistors at each corner. The model bench runs the block decks
-of benches/model at the corner for the model's parameters, runs the
-model's critical reads in Icarus and runs the same reads on the
-transistor macro. The controller's rows come from its self-checking bench
-around the model, its reset test in Icarus and the stock OpenROAD flow on
-sky130hd (syn/ctrl_flow.py).
+| Block | Read energy (pJ) |
+|---|---|
+| Controller | 0.61 |
+| core_ctrl | 1.59 |
+| Predecoders and row slices | 0.27 |
+| Precharge row | 1.49 |
+| Bitcell array | 0.00 |
+| Column slices, with the 16 Q loads of 10 fF | 1.99 |
+| Total | 5.95 |
 
-| Row | Limit | Result |
-|---|---|---|
-| ctrl_bench, failed checks over 2,202 directed and seeded random cycles | 0 | 0 |
-| ctrl_reset, controller outputs unknown after reset with CLK held high and low | 0 | 0 |
-| ctrl_route, routing violations | 0 | 0 |
-| ctrl_setup_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.371 |
-| ctrl_hold_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.305 |
-
-The model reads 2.296, 4.607, 1.834, 3.973 and 3.321 ns at tt, ss, ff, sf
-and fs against the transistors' 2.334, 4.724, 1.885, 4.084 and 3.376 ns.
-
-Read access at ss is 4.7240 ns with the 4 ns high phase and 4.7244 ns with
-the 8 ns high phase, so the read does not follow the clock. At ss it
-splits into 0.79 ns in the controller, 1.40 ns from RWL_EN to the read
-wordline through the precharge interlock and 0.36 ns on the bitline, and
-the sense instant falls 4.13 ns after the rising edge.
+The project's target of 4 pJ with the slices drawn is not met and stands
+in signoff/pending with its three attempts (design note 1.17). The
+precharge row restores 17 bitlines of about 26 fF from VSS in every read,
+and the 16 Q loads take 0.52 pJ, so the target needs a new read path.
 
 The project's mismatch rows draw fixed-seed samples, and every sample must
-hold. These benches run schematics, with the wire capacitance that the
-array's extraction gives its wordlines and bitlines. The interlock bench
-runs 10 samples at each corner rather than 30, because it holds the
-controller and half the core, and 30 samples a corner would add about 18
-minutes to a sign-off run that already takes 39. The table gives the
-least margin over all samples and where it fell.
+hold. The interlock and deselect race benches hold the extracted row and
+column slices whole, the others single schematic stages, all with the
+wire loads that the drawn array's extraction gives. The interlock bench
+still runs 10 samples at each corner. The table gives the least margin
+over all samples and where it fell (CI).
 
 | Row | Samples | Least margin | Where |
 |---|---|---|---|
-| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.178 ns | ff |
-| read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.033 of VDD | fs |
+| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.171 ns | ff |
+| read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.006 of VDD | fs |
 | read_margin_data, wrong bits | 30 at each corner | 0 | |
-| write_margin, later flip before DONE | 30 at sf and fs | 1.038 ns | fs |
-| interlocks_read_wordline | 10 at each corner | 0.240 ns | ff |
-| interlocks_precharge_after_idle | 10 at each corner | 0.199 ns | ff |
-| interlocks_write_wordline | 10 at each corner | 0.239 ns | ff |
-| interlocks_bitline_release | 10 at each corner | 0.516 ns | ff |
-| interlocks_park_after_idle | 10 at each corner | 0.372 ns | ff |
-| interlocks_park_overlap | 10 at each corner | 0.238 ns | ff |
-| interlocks_address_hold | 10 at each corner | 0.279 ns | ff |
-| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 144.5 mV | sf |
-| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.5 mV | fs |
+| write_margin, later flip before DONE | 30 at sf and fs | 1.017 ns | fs |
+| interlocks_read_wordline | 10 at each corner | 0.239 ns | ff |
+| interlocks_precharge_after_idle | 10 at each corner | 0.516 ns | sf |
+| interlocks_write_wordline | 10 at each corner | 0.248 ns | ff |
+| interlocks_bitline_release | 10 at each corner | 0.524 ns | ff |
+| interlocks_park_after_idle | 10 at each corner | 0.281 ns | ff |
+| interlocks_park_overlap | 10 at each corner | 0.073 ns | ff |
+| interlocks_address_hold | 10 at each corner | 0.296 ns | ff |
+| interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 140.7 mV | sf |
+| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.2 mV | fs |
+| race_deselect and race_overlap, every corner | nominal | 141.0 mV | sf |
+| race_deselect_low_supply and race_overlap_low_supply, ff at 1.5 V | nominal | 138.4 mV | ff |
+
+read_margin_time is 0.64 ns or more at ss, against the goal of at most
+0.5 ns (design note 1.14). park_overlap fell from 0.238 to 0.073 ns at ff
+with the smaller PARK_I driver and stays positive in every sample.
 
 The hold margin rows run 40 fixed-seed mismatch samples of the bitcell at
-1.5 V. Mean less four sigma is the specification's figure, and the table
-gives it with its parts.
+1.5 V (CI). Mean less four sigma is the specification's figure, and the
+table gives it with its parts.
 
 | Corner | Temperature | Mean (mV) | Sigma (mV) | Mean less four sigma (mV), at least 150 |
 |---|---|---|---|---|
@@ -137,35 +140,20 @@ gives it with its parts.
 | fs | -40 C | 662.2 | 23.2 | 569.6 |
 | fs | 85 C | 632.3 | 17.6 | 562.0 |
 
-Four planted faults were caught in the same run. fault_idle_interlock,
-which lets the controller precharge without waiting for IDLE, was caught
-by the interlocks row. fault_read_buffer, which types the bitcell's read
-wordline device 1.5 um long in place of 0.15 um, was caught by the
-schematic column's replica bitline row (0.95 ns against 0.8 at ss on a patched copy of commit c7c10fd), and it moves the
-model's read access from 4.61 to 5.16 ns at ss and from 2.30 to 2.77 ns at
-tt (model bench on a patched copy of commit c7c10fd). fault_sae_phase,
-which raises sense enable only in the low phase of CLK, was caught by
-ctrl_bench with 2,183 failed checks. fault_array_contact, which draws the
-bitcell's write bitline contact off the end of its diffusion, was caught
-by the array's DRC. CI prints `signoff/pending`, which holds no
-row of the specification.
-
 Standby leakage is the worst of six stops, each 1 us long, with the clock
-stopped high and then low after a read, a write and a deselected cycle, and
-of three data patterns. CEN stays low through the read's stops, which are
-the idle state with the read bitlines precharged. The worst was the clock
-stopped high after a read with all ones stored, 55.2 nA, and the
-deselected stops drew 25.4 to 33.2 nA. The worst stop splits over the
-blocks as below, from the same run.
+stopped high and then low after a read, a write and a deselected cycle,
+and of three data patterns. A clock stopped high after a read now parks
+the bitlines. The worst stop was idle, the clock stopped low after a read
+with CEN low and the bitlines precharged, at 56.1 nA, and the parked
+stops drew 37.3 nA or less (CI).
 
-| Block | Current at ff, 1.98 V, 85 C (nA) |
-|---|---|
-| Bitcell array | 10.9 |
-| Precharge row, with the read stacks of stored ones on the precharged bitlines | 28.0 |
-| Decoder and wordline drivers | 2.9 |
-| Sense stages and write drivers | 8.6 |
-| core_ctrl | 1.5 |
-| Controller | 3.4 |
+Of the planted faults, fault_idle_interlock (precharge without waiting
+for IDLE) and fault_read_buffer were caught in the CI run, and
+fault_row_wiring (a row's predecoded input on the wrong line) by the row
+slice's LVS and fault_array_contact by the array's DRC. fault_sae_phase
+could not be judged there, because ctrl_bench had stopped without the
+fault too. CI prints `signoff/pending`, which holds no row of the
+specification, and the project's three unmet targets.
 
 ## 2. Blocks
 
@@ -301,16 +289,16 @@ run, also needs matplotlib.
 | Folder | Contents |
 |---|---|
 | xschem/ | Block schematics, netlisted into build/spice by `make netlists` |
-| spice/ | The array and core netlists typed out by scripts/gen_core.py, and the macro wrapper |
-| layout/ | The Magic script that draws the array, and the script that renders its views |
+| spice/ | The array, slice and core netlists typed out by scripts/gen_core.py, and the macro wrapper |
+| layout/ | The Magic scripts that draw the array and the row and column slices, their shared drawing procedures, and the script that renders their views |
 | rtl/, syn/ | The controller, its co-simulation wrapper, the real-number macro model, the controller's synthesis and its OpenROAD flow script |
 | benches/ | The sign-off benches and their measurement scripts |
-| benches/array/ | The array's own bench, read by signoff/array.toml |
+| benches/array/, benches/rows/, benches/columns/ | The benches of the array's and the slices' own configurations |
 | benches/model/, benches/ctrl/ | The model's block decks and critical reads, and the controller's bench and reset test |
 | benches/curves/ | The configuration of the datasheet's model sweep, read by `make curves` alone |
 | benches/blocks/, benches/design/ | Block checks and design runs, run by hand |
 | benches/crossings/ | The configuration of the crossing corners, read by `make crossings` alone |
 | scripts/ | Generators of the typed-out netlists and of the bench stimulus, and the model's parameter extraction |
-| signoff/ | The sign-off configurations of the macro and the array, the locked limits and the pending list |
+| signoff/ | The sign-off configurations of the macro, the array and the two slices, the locked limits and the pending list |
 | doc/ | The design review, the design notes, the crossing runs and the layout views |
 | tests/ | Unit tests of the scripts, with inputs written here in tests/cases, kit excerpts in tests/fixtures and the planted faults in tests/faults |
