@@ -76,6 +76,10 @@ with core_ctrl and the predecoders as schematics.
 | function_corners (bits) | at least 32 | CI, and `signoff sim ... function_corners --corner ss` | 32 | 32 | 32 | 32 | 32 |
 | read_access (ns) | at most 8 | `signoff sim ... read_access --corner ss` on 54c7183 | | 5.40 | | | |
 | read_access_long_high, 8 ns high phase (ns) | at most 8 | CI | | 5.41 | | | |
+| write_time (ns) | at most 4 | `signoff sim ... write_time --corner sf` | | | | 0.21 | |
+| rbl_droop (%) | at most 30 | `signoff sim ... rbl_droop --corner ff` | | | 3.64 | | |
+| model_read_access, model against transistors (%) | at most 15 | `signoff sim ... model --corner tt` | 1.74 | | | | |
+| ctrl_bench, failed checks | 0 | `signoff sim ... ctrl_bench` | 0 | | | | |
 | standby_leakage (uA, stretch 0.5) | at most 1.5 | CI | | | 0.056 | | |
 | read_energy (pJ) | at most 6 | CI | 5.95 | | | | |
 | replica_bitline_fall_schematic (ns) | at most 0.8 | CI | | 0.42 | 0.20 | | |
