@@ -73,6 +73,7 @@ with core_ctrl and the predecoders as schematics.
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
+| function_full, and function_low_vdd at 1.35 V (bits) | at least 512 | `signoff sim ... function_full --corner tt` | 512, 512 | | | | |
 | function_corners (bits) | at least 32 | CI, and `signoff sim ... function_corners --corner ss` | 32 | 32 | 32 | 32 | 32 |
 | read_access (ns) | at most 8 | `signoff sim ... read_access --corner ss` on 54c7183 | | 5.40 | | | |
 | read_access_long_high, 8 ns high phase (ns) | at most 8 | CI | | 5.41 | | | |
