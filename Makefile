@@ -45,7 +45,7 @@ $(BUILD)/generated/zapsram8_array.spice: scripts/gen_core.py
 # Each drawn block has a folder of its own, which starts empty because
 # Magic loads a .mag it finds before drawing.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN      := array rows columns
+DRAWN      := array rows columns corner
 
 layout: $(foreach block,$(DRAWN),$(BUILD)/layout/$(block)/zapsram8_$(block).gds)
 
@@ -56,7 +56,7 @@ $(BUILD)/layout/$(1)/zapsram8_$(1).gds: layout/zapsram8_$(1).tcl layout/zapsram8
 	cd $(BUILD)/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/zapsram8_$(1).tcl < /dev/null > magic.log 2>&1
 	@test -s $$@
 endef
-$(foreach block,array rows columns,$(eval $(call drawn_block,$(block))))
+$(foreach block,array rows columns corner,$(eval $(call drawn_block,$(block))))
 
 # Views of the built layout for the README and the datasheet
 views: layout
@@ -65,12 +65,20 @@ views: layout
 # ------------------------------------------------------------------
 # Controller
 # ------------------------------------------------------------------
-controller: $(SPICE)/zapsram8_ctrl.spice
+CTRL_JSON    := $(BUILD)/syn/zapsram8_ctrl.json
+CTRL_VERILOG := $(BUILD)/syn/zapsram8_ctrl.v
 
-$(SPICE)/zapsram8_ctrl.spice: rtl/zapsram8_ctrl.sv syn/zapsram8_ctrl.tcl syn/netlist_to_spice.py
-	@mkdir -p $(BUILD)/syn $(SPICE)
+controller: $(SPICE)/zapsram8_ctrl.spice $(CTRL_VERILOG)
+
+# One Yosys run writes both netlists: the benches simulate the JSON and the
+# flow places and routes the Verilog.
+$(CTRL_JSON) $(CTRL_VERILOG) &: rtl/zapsram8_ctrl.sv syn/zapsram8_ctrl.tcl
+	@mkdir -p $(BUILD)/syn
 	yosys -q -l $(BUILD)/syn/zapsram8_ctrl.log -c syn/zapsram8_ctrl.tcl
-	$(PYTHON) syn/netlist_to_spice.py $(BUILD)/syn/zapsram8_ctrl.json $@
+
+$(SPICE)/zapsram8_ctrl.spice: $(CTRL_JSON) syn/netlist_to_spice.py
+	@mkdir -p $(SPICE)
+	$(PYTHON) syn/netlist_to_spice.py $(CTRL_JSON) $@
 
 cosim: $(BUILD)/cosim/zapsram8_ctrl_cosim.vvp
 

@@ -86,12 +86,15 @@ module zapsram8_ctrl (
   // read_tail marks a high phase in which a read ran. It keeps the
   // request off until CLK falls, so a read that ends in the high phase
   // parks its bitlines, and the fall of CLK cannot cut a precharge short
-  // when the next cycle is deselected.
+  // when the next cycle is deselected. CLK alone clears it, so that the
+  // clock meets no data net in a gate, where it would be timed as a gated
+  // clock. RST_N stands for a 1: a reset holds cen_l, and with it the
+  // request, off until CLK falls, so read_tail need not clear on reset.
   always_latch
-    if (!CLK || !RST_N)
+    if (!CLK)
       read_tail = 1'b0;
     else if (read_q)
-      read_tail = 1'b1;
+      read_tail = RST_N;
 
   // In the low phase the CEN latch is open, so the request holds only
   // where the CEN pin agrees with it, and the bitlines park otherwise.

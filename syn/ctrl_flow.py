@@ -11,11 +11,12 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import defaultdict, namedtuple
 from pathlib import Path
 
 ROOT          = Path(__file__).resolve().parent.parent
 HOOKS         = ROOT / "syn" / "ctrl_flow"
-RTL           = ROOT / "rtl" / "zapsram8_ctrl.sv"
+NETLIST       = ROOT / "build" / "syn" / "zapsram8_ctrl.v"
 DESIGN        = "zapsram8_ctrl"
 PLATFORM      = "sky130hd"
 VARIANT       = "base"
@@ -28,12 +29,20 @@ TARGET        = "finish"
 ROUTE_METRICS = "5_2_route.json"
 FINAL_METRICS = "6_report.json"
 FINAL_REPORT  = "6_finish.rpt"
+FINAL_NETLIST = "6_final_logic.v"
 DRC_METRIC    = "detailedroute__route__drc_errors"
 SLACK_METRIC  = re.compile(r"^finish__timing__(setup|hold)__ws(__corner:(\w+))?$")
 PLACEHOLDER   = re.compile(r"@([A-Z_]+)@")
 
 # OpenSTA gives a slack of 1e30 where no path is constrained.
 NO_PATH = 1e29
+
+# Structural Verilog as Yosys and OpenROAD write it
+VERILOG_TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ]+|\d+|\S")
+DIRECTIONS    = {"input", "output", "inout"}
+NET_KINDS     = {"wire", "tri", "supply0", "supply1"}
+
+Netlist = namedtuple("Netlist", "ports instances")
 
 # Arrival keys of the JSON against the SDC's placeholders
 ARRIVALS = {
@@ -139,6 +148,8 @@ def write_run(work, arrivals):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise FlowError("PDK_ROOT is not set")
+    if not NETLIST.is_file():
+        raise FlowError(f"no synthesised netlist {NETLIST}: run make controller")
     libraries = {}
     for name, liberty in (("SLOW_LIB", SLOW_LIBERTY), ("FAST_LIB", FAST_LIBERTY)):
         path = Path(pdk_root) / LIBERTY_DIR / liberty
@@ -150,9 +161,9 @@ def write_run(work, arrivals):
     config = work / "config.mk"
     sdc.write_text(fill(HOOKS / "constraint.sdc.in", arrivals))
     config.write_text(fill(HOOKS / "config.mk.in", {
-        "RTL":   str(RTL),
-        "SDC":   str(sdc),
-        "HOOKS": str(HOOKS),
+        "NETLIST": str(NETLIST),
+        "SDC":     str(sdc),
+        "HOOKS":   str(HOOKS),
         **libraries,
     }))
     return config
@@ -166,7 +177,7 @@ def stage_folders(work):
 # Flow
 # ------------------------------------------------------------------
 def run_flow(work, config):
-    """Runs the stock flow from synthesis to the final report."""
+    """Runs the stock flow from the synthesised netlist to the final report."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the flow's Makefile")
@@ -242,7 +253,8 @@ def worst_slacks(metrics, where=FINAL_METRICS):
     return min(found["setup"]), min(found["hold"])
 
 
-def figures(work):
+def figures(work, netlist=None):
+    """The flow's figures, and the change from the synthesised netlist."""
     folders = stage_folders(work)
     report = folders["reports"] / FINAL_REPORT
     if not report.is_file():
@@ -251,7 +263,180 @@ def figures(work):
     final = folders["logs"] / FINAL_METRICS
     violations = route_violations(read_metrics(route), route)
     setup, hold = worst_slacks(read_metrics(final), final)
-    return violations, setup, hold
+    synthesised = read_netlist(NETLIST if netlist is None else netlist)
+    changes = netlist_changes(synthesised, read_netlist(folders["results"] / FINAL_NETLIST))
+    return violations, setup, hold, changes
+
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+def read_netlist(path, top=DESIGN):
+    """Port bits and instances of module TOP in a structural Verilog
+    netlist; each instance is its cell and a net for each connected pin."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read the netlist {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise FlowError(f"the netlist {path} is not text")
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+
+    modules = {}
+    module = module_name = None
+    for statement in statements(VERILOG_TOKEN.findall(text), path):
+        keyword = statement[0]
+        if keyword == "module":
+            module_name = identifier(statement[1])
+            module = modules[module_name] = {"ports": [], "instances": {}, "aliases": []}
+        elif keyword == "endmodule":
+            module = None
+        elif module is None:
+            raise FlowError(f"{path}: '{' '.join(statement)}' lies outside a module")
+        elif keyword in DIRECTIONS:
+            module["ports"].extend(declared_bits(statement[1:-1], path))
+        elif keyword in NET_KINDS:
+            continue
+        elif keyword == "assign":
+            module["aliases"].append(assignment(statement, path))
+        else:
+            instance_name, pins = instance(statement, path)
+            if instance_name in module["instances"]:
+                raise FlowError(f"{path}: instance {instance_name} is declared twice")
+            module["instances"][instance_name] = (keyword, pins)
+    if module is not None:
+        raise FlowError(f"{path} ends inside module {module_name}")
+    if top not in modules:
+        raise FlowError(f"{path} has no module {top}")
+
+    # Nets joined by assign statements take one name.
+    joined = {}
+
+    def root(net):
+        while joined.get(net, net) != net:
+            net = joined[net]
+        return net
+
+    for left, right in modules[top]["aliases"]:
+        joined[root(left)] = root(right)
+    instances = {name: (cell, {pin: root(net) for pin, net in pins.items() if net is not None})
+                 for name, (cell, pins) in modules[top]["instances"].items()}
+    return Netlist({port: root(port) for port in modules[top]["ports"]}, instances)
+
+
+def statements(tokens, path):
+    current = []
+    for token in tokens:
+        if token == "endmodule" and not current:
+            yield [token]
+            continue
+        current.append(token)
+        if token == ";":
+            yield current
+            current = []
+    if current:
+        raise FlowError(f"{path} ends inside a statement: '{' '.join(current[:8])}'")
+
+
+def identifier(token):
+    return token[1:] if token.startswith("\\") else token
+
+
+def reference(tokens, path):
+    """A net from a connection's tokens: a name, a bit of one, a
+    constant, or None where the pin is left open."""
+    if not tokens:
+        return None
+    if len(tokens) == 1 and "'" in tokens[0]:
+        return "'" + tokens[0].split("'")[1][1:].lower()
+    if len(tokens) == 1:
+        return identifier(tokens[0])
+    if len(tokens) == 4 and tokens[1] == "[" and tokens[2].isdigit() and tokens[3] == "]":
+        return f"{identifier(tokens[0])}[{tokens[2]}]"
+    raise FlowError(f"{path}: cannot read the connection '{' '.join(tokens)}'")
+
+
+def declared_bits(tokens, path):
+    tokens = [token for token in tokens if token not in NET_KINDS and token != "reg"]
+    bits = []
+    if tokens[:1] == ["["]:
+        if len(tokens) < 5 or tokens[2] != ":" or tokens[4] != "]" or not (tokens[1].isdigit() and tokens[3].isdigit()):
+            raise FlowError(f"{path}: cannot read the range of '{' '.join(tokens)}'")
+        first, last = int(tokens[1]), int(tokens[3])
+        step = 1 if last >= first else -1
+        indices = range(first, last + step, step)
+        tokens = tokens[5:]
+    else:
+        indices = None
+    names = [identifier(token) for token in tokens if token != ","]
+    if not names or any(len(name) == 1 and not name.isalpha() for name in names):
+        raise FlowError(f"{path}: cannot read the declaration of '{' '.join(tokens)}'")
+    for name in names:
+        bits.extend([name] if indices is None else [f"{name}[{index}]" for index in indices])
+    return bits
+
+
+def assignment(statement, path):
+    if "=" not in statement:
+        raise FlowError(f"{path}: cannot read '{' '.join(statement)}'")
+    split = statement.index("=")
+    left, right = reference(statement[1:split], path), reference(statement[split + 1:-1], path)
+    if left is None or right is None:
+        raise FlowError(f"{path}: cannot read '{' '.join(statement)}'")
+    return left, right
+
+
+def instance(statement, path):
+    """The name and pin connections of one cell instance."""
+    text = " ".join(statement)
+    if len(statement) < 5 or statement[2] != "(" or statement[-2] != ")":
+        raise FlowError(f"{path}: cannot read '{text}'")
+    pins = {}
+    body = statement[3:-2]
+    position = 0
+    while position < len(body):
+        if body[position] == ",":
+            position += 1
+            continue
+        if body[position] != "." or position + 2 >= len(body) or body[position + 2] != "(":
+            raise FlowError(f"{path}: cannot read the connections of '{text}'")
+        pin = identifier(body[position + 1])
+        end = position + 3
+        depth = 1
+        while end < len(body) and depth:
+            depth += {"(": 1, ")": -1}.get(body[end], 0)
+            end += 1
+        if depth:
+            raise FlowError(f"{path}: cannot read the connections of '{text}'")
+        if pin in pins:
+            raise FlowError(f"{path}: pin {pin} of {identifier(statement[1])} is connected twice")
+        pins[pin] = reference(body[position + 3:end - 1], path)
+        position = end
+    return identifier(statement[1]), pins
+
+
+def netlist_changes(synthesised, final):
+    """Instances added, removed or changed between two netlists. An
+    instance has changed where its cell differs or where any of its pins
+    sits on a net whose pins and ports differ, so that a buffer counts
+    with every instance that it moves to a new net."""
+    def signatures(netlist):
+        members = defaultdict(set)
+        for port, net in netlist.ports.items():
+            members[net].add((None, port))
+        for name, (cell, pins) in netlist.instances.items():
+            for pin, net in pins.items():
+                members[net].add((name, pin))
+
+        def identity(net):
+            return ("constant", net) if net.startswith("'") else frozenset(members[net])
+
+        return {name: (cell, {pin: identity(net) for pin, net in pins.items()})
+                for name, (cell, pins) in netlist.instances.items()}
+
+    before, after = signatures(synthesised), signatures(final)
+    return sum(1 for name in before.keys() | after.keys() if before.get(name) != after.get(name))
 
 
 # ------------------------------------------------------------------
@@ -278,13 +463,14 @@ def main(argv=None):
             raise FlowError("no arrivals: give --arrivals or the block netlists")
         config = write_run(work, read_arrivals(arrivals))
         run_flow(work, config)
-        violations, setup, hold = figures(work)
+        violations, setup, hold, changes = figures(work)
     except FlowError as error:
         print(f"ctrl_flow: {error}", file=sys.stderr)
         return 1
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"netlist_changes = {changes}")
     for corner, values in json.loads(arrivals.read_text()).items():
         print(f"{corner}_done_arrival_ns = {values['done_ns']:.4f}")
         print(f"{corner}_idle_arrival_ns = {values['idle_ns']:.4f}")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set netlist build/syn/zapsram8_ctrl.json
+set verilog build/syn/zapsram8_ctrl.v
 
 # Excluded cells
 # Power-gating, isolation and keeper cells need supplies or sleep controls of
@@ -59,5 +60,8 @@ yosys stat -liberty $liberty
 # ------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------
+# The benches simulate the JSON through netlist_to_spice.py, and the stock
+# flow places and routes the Verilog, so both come from this one design.
 file mkdir [file dirname $netlist]
 yosys write_json $netlist
+yosys write_verilog -noattr -noexpr -nohex -nodec $verilog

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import importlib.util
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "syn" / "ctrl_flow.py"
 CASES = ROOT / "tests" / "cases"
+SYNTHESISED = CASES / "ctrl_flow_synthesised.v"
 
 
 def load_module():
@@ -36,7 +38,7 @@ ROUTE = {
 }
 
 
-def write_run(work, route=ROUTE, final=FINAL, report=True):
+def write_run(work, route=ROUTE, final=FINAL, report=True, netlist="ctrl_flow_final.v"):
     """A run folder holding the flow's final files."""
     folders = flow.stage_folders(work)
     for folder in folders.values():
@@ -47,6 +49,8 @@ def write_run(work, route=ROUTE, final=FINAL, report=True):
         (folders["logs"] / flow.FINAL_METRICS).write_text(json.dumps(final))
     if report:
         (folders["reports"] / flow.FINAL_REPORT).write_text("worst slack max -0.19\n")
+    if netlist is not None:
+        shutil.copy(CASES / netlist, folders["results"] / flow.FINAL_NETLIST)
     return work
 
 
@@ -54,7 +58,12 @@ def write_run(work, route=ROUTE, final=FINAL, report=True):
 # Known values
 # ------------------------------------------------------------------
 def test_figures_from_run_folder(tmp_path):
-    assert flow.figures(write_run(tmp_path)) == (2, -0.187, 0.2596)
+    assert flow.figures(write_run(tmp_path), SYNTHESISED) == (2, -0.187, 0.2596, 0)
+
+
+def test_figures_count_the_final_netlist(tmp_path):
+    work = write_run(tmp_path, netlist="ctrl_flow_resized.v")
+    assert flow.figures(work, SYNTHESISED)[3] == 1
 
 
 def test_route_violations_after_last_iteration():
@@ -130,11 +139,16 @@ def test_missing_violation_count_fails():
         flow.route_violations({"detailedroute__route__drc_errors__iter:0": 14})
 
 
-@pytest.mark.parametrize("missing", ["route", "final", "report"])
+@pytest.mark.parametrize("missing", ["route", "final", "report", "netlist"])
 def test_missing_file_fails(tmp_path, missing):
     work = write_run(tmp_path, **{missing: None if missing != "report" else False})
     with pytest.raises(flow.FlowError):
-        flow.figures(work)
+        flow.figures(work, SYNTHESISED)
+
+
+def test_missing_synthesised_netlist_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="cannot read the netlist"):
+        flow.figures(write_run(tmp_path / "run"), tmp_path / "absent.v")
 
 
 @pytest.mark.parametrize("arrivals", [
@@ -156,6 +170,7 @@ def test_bad_arrivals_fail(tmp_path, arrivals):
 def stub_flow(monkeypatch):
     monkeypatch.setattr(flow, "write_run", lambda work, arrivals: work / "config.mk")
     monkeypatch.setattr(flow, "run_flow", lambda work, config: None)
+    monkeypatch.setattr(flow, "NETLIST", SYNTHESISED)
 
 
 def test_figures_and_arrivals_printed(tmp_path, monkeypatch, capsys):
@@ -168,6 +183,7 @@ def test_figures_and_arrivals_printed(tmp_path, monkeypatch, capsys):
         "route_violations = 2",
         "setup_slack_ns = -0.1870",
         "hold_slack_ns = 0.2596",
+        "netlist_changes = 0",
         "slow_done_arrival_ns = 3.4000",
         "slow_idle_arrival_ns = 5.1000",
         "fast_done_arrival_ns = 1.2000",
@@ -184,6 +200,92 @@ def test_nothing_printed_without_a_figure(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "no hold slack" in output.err
+
+
+def test_nothing_printed_without_the_final_netlist(tmp_path, monkeypatch, capsys):
+    stub_flow(monkeypatch)
+    write_run(tmp_path / "run", netlist=None)
+    arrivals = tmp_path / "arrivals.json"
+    arrivals.write_text(json.dumps({"slow": {"done_ns": 3.4, "idle_ns": 5.1}, "fast": {"done_ns": 1.2, "idle_ns": 1.9}}))
+    assert flow.main(["--arrivals", str(arrivals), "--work", str(tmp_path / "run")]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "cannot read the netlist" in output.err
+
+
+# ------------------------------------------------------------------
+# Netlist changes
+# ------------------------------------------------------------------
+# The synthesised case is written as Yosys writes it, the others as
+# OpenROAD does. Nets are matched by the pins on them, not by name.
+def changes(final):
+    return flow.netlist_changes(flow.read_netlist(SYNTHESISED), flow.read_netlist(CASES / final))
+
+
+def test_same_cells_no_change():
+    assert changes("ctrl_flow_final.v") == 0
+
+
+def test_port_buffer_counts_with_the_loads_it_moves():
+    # the buffer, and the four cells whose RST_N input it takes over
+    assert changes("ctrl_flow_buffered.v") == 5
+
+
+def test_resized_cell_counts_once():
+    assert changes("ctrl_flow_resized.v") == 1
+
+
+def test_removed_buffer_counts_with_its_driver(tmp_path):
+    text = (CASES / "ctrl_flow_final.v").read_text()
+    path = tmp_path / "unbuffered.v"
+    path.write_text(text.replace(" sky130_fd_sc_hd__buf_1 _5_ (.A(rwl_en),\n    .X(sae));\n", ""))
+    # the buffer, and the flop whose output net loses it
+    assert changes(path) == 2
+
+
+def test_netlist_read_whole():
+    netlist = flow.read_netlist(SYNTHESISED)
+    assert sorted(netlist.ports) == ["A[0]", "A[1]", "CLK", "RST_N", "addr[0]", "addr[1]", "done", "rwl_en", "sae"]
+    assert netlist.instances["read.flop"] == ("sky130_fd_sc_hd__dfrtp_1",
+                                              {"CLK": "CLK", "D": "_0_", "Q": "rwl_en", "RESET_B": "clear_n"})
+    assert netlist.instances["_2_"][1]["D"] == "A[0]"
+
+
+def test_constants_open_pins_and_assigns(tmp_path):
+    path = tmp_path / "tied.v"
+    path.write_text("module zapsram8_ctrl (a, y, z);\n input a;\n output y;\n output z;\n"
+                    " wire n1;\n assign z = n1;\n"
+                    " sky130_fd_sc_hd__nand2_1 g1 (.A(a), .B(1'b1), .Y(n1));\n"
+                    " sky130_fd_sc_hd__dfrbp_1 f1 (.CLK(a), .D(n1), .Q(y), .Q_N());\n"
+                    "endmodule\n")
+    netlist = flow.read_netlist(path)
+    assert netlist.instances["g1"] == ("sky130_fd_sc_hd__nand2_1", {"A": "a", "B": "'1", "Y": netlist.ports["z"]})
+    assert netlist.instances["f1"][1] == {"CLK": "a", "D": netlist.ports["z"], "Q": "y"}
+    assert flow.netlist_changes(netlist, netlist) == 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module other (a);\n input a;\nendmodule\n", "no module zapsram8_ctrl"),
+    ("module zapsram8_ctrl (a);\n input a;\n", "ends inside module zapsram8_ctrl"),
+    ("module zapsram8_ctrl (a);\n input a\nendmodule\n", "ends inside a statement"),
+    ("module zapsram8_ctrl (a, y);\n input a;\n output y;\n"
+     " sky130_fd_sc_hd__buf_1 b1 (.A({a, a}), .X(y));\nendmodule\n", "cannot read the connection"),
+    ("module zapsram8_ctrl (a, y);\n input a;\n output y;\n"
+     " sky130_fd_sc_hd__buf_1 b1 (.A(a), .A(a), .X(y));\nendmodule\n", "connected twice"),
+    ("module zapsram8_ctrl (a, y);\n input a;\n output y;\n"
+     " sky130_fd_sc_hd__buf_1 b1 (.A(a), .X(y));\n sky130_fd_sc_hd__buf_1 b1 (.A(a), .X(y));\nendmodule\n",
+     "declared twice"),
+])
+def test_unreadable_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "netlist.v"
+    path.write_text(text)
+    with pytest.raises(flow.FlowError, match=message):
+        flow.read_netlist(path)
+
+
+def test_absent_netlist_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="cannot read the netlist"):
+        flow.read_netlist(tmp_path / "absent.v")
 
 
 # ------------------------------------------------------------------
