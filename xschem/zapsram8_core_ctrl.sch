@@ -271,10 +271,11 @@ N 3040 690 4580 690 {}
 T {DETECT rises when the replica column's sense stage
 sees the replica bitline fall. It runs back from the
 replica column beside SAE_I.} 3350 560 0 0 0.2 0.2 {}
-T {0.84/0.84. Done only while the
+T {0.84 over 1.68. Done only while the
 replica read wordline is high, so
 releasing a parked replica bitline
-gives no done pulse.} 4750 735 0 0 0.2 0.2 {}
+gives no done pulse. Wide pull-downs
+for done to SAE_I (5).} 4750 735 0 0 0.2 0.2 {}
 N 3100 520 4730 520 {}
 N 3100 920 4730 920 {}
 N 4440 520 4440 570 {}
@@ -302,8 +303,8 @@ C {devices/lab_wire.sym} 3500 690 0 0 {name=l17 sig_type=std_logic lab=DETECT}
 C {devices/lab_pin.sym} 4360 780 0 0 {name=l18 sig_type=std_logic lab=RWL_R}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4600 600 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4420 600 0 0 {name=M40 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 770 0 0 {name=M41 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 850 0 0 {name=M42 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 770 0 0 {name=M41 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 850 0 0 {name=M42 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 690 0 1 {name=l19 sig_type=std_logic lab=READ_DONE_N}
 T {Replica wordline driver and write wordline load} 0 1080 0 0 0.3 0.3 {}
 T {Replica row driver, SEL tied to VDD} 360 1160 0 0 0.2 0.2 {}
@@ -621,9 +622,14 @@ C {devices/lab_pin.sym} 2600 2000 0 0 {name=l33 sig_type=std_logic lab=READ_DONE
 T {5. Sense enable} 3150 1680 0 0 0.3 0.3 {}
 T {SAE 2.0 next to the output, then
 READ_DONE_N and WRITE_DONE_N, all
-2.0 in series, pull-ups 1.68. It ends
-sense enable at the root of its spine
-as soon as done rises.} 3910 2015 0 0 0.2 0.2 {}
+2.0 in series, pull-ups 1.68 but
+READ_DONE_N's 3.36. It ends sense
+enable at the root of its spine as
+soon as done rises. On the drawn
+corner and column slices at ss, done
+to SAE_I took 0.79 ns with a 1.68
+pull-up and READ_DONE_N's pull-downs
+at 0.84, against 0.6.} 3910 2015 0 0 0.2 0.2 {}
 T {4/3 drives 16 sense stages
 (4.2 um of gate each) and the
 spine. The fall ends the read
@@ -675,7 +681,7 @@ C {devices/lab_pin.sym} 3300 2280 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3520 2060 0 0 {name=l36 sig_type=std_logic lab=READ_DONE_N}
 C {devices/lab_pin.sym} 3320 2100 0 0 {name=l37 sig_type=std_logic lab=WRITE_DONE_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3760 1880 0 0 {name=M29 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3580 1880 0 0 {name=M30 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3580 1880 0 0 {name=M30 W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3400 1880 0 0 {name=M31 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3760 2050 0 0 {name=M32 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3760 2130 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
