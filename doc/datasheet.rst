@@ -49,10 +49,11 @@ Every figure below names the run that made it and whether it comes from
 the real-number model, the schematic or the extracted array. "CI run"
 means the `signoff run signoff/zapsram8.toml` that `.ci/run` ran on a fresh
 clone of main at commit b2f18c8 on 2026-12-24, which signed off before the
-row and column slices were drawn. Sections 4 to 9 and 11 give that run's
-figures, and the block diagram and section 10 the macro as it is now.
-Section 12 gives the figures measured so far on the drawn slices, where
-read access at ss is about 0.7 ns longer and read energy 0.6 pJ higher. In that run every macro bench simulates
+row and column slices were drawn. Sections 4 to 8 and 11 give that run's
+figures. Sections 9, 10 and 12 give those of the `.ci/run` on commit
+4a6b1dc on 2026-12-25, which signed off every configuration with the
+slices drawn, and where read access at ss is about 0.5 ns longer and read
+energy 0.6 pJ higher. In that run every macro bench simulates
 the array and the row and column slices extracted from their layouts
 (capacitance only), with core_ctrl and the predecoders as schematics with
 junction areas and 15 fF estimates on the spines that run through the
@@ -283,29 +284,31 @@ and 1.83 ns at ff.
 -------------
 
 The controller is rtl/zapsram8_ctrl.sv, synthesised onto
-sky130_fd_sc_hd. Its figures from the CI run are given below.
+sky130_fd_sc_hd. The stock OpenROAD flow places and routes the netlist
+that every bench simulates, with no port buffer, clock tree, repair,
+antenna diode or decap added, on a die of 14.26 um by 40.80 um. Its
+figures from the run on commit 4a6b1dc are given below.
 
 ============================================ ========== ==========
-Figure                                       Limit      CI run
+Figure                                       Limit      4a6b1dc
 ============================================ ========== ==========
 ctrl_bench failed checks, 2,202 cycles       0          0
 ctrl_reset unknown outputs                   0          0
 Routing violations after the stock flow      0          0
-Worst setup slack, slow and fast (ns)        at least 0 0.371
-Worst hold slack, slow and fast (ns)         at least 0 0.305
-done arrival, ss and ff (ns)                             3.62, 1.39
-idle arrival, ss latest and ff earliest (ns)             5.24, 0.61
+Worst setup slack, slow and fast (ns)        at least 0 0.695
+Worst hold slack, slow and fast (ns)         at least 0 0.258
+Instances changed by the flow                0          0
+done arrival, ss and ff (ns)                            4.10, 1.59
+idle arrival, ss latest and ff earliest (ns)            5.91, 0.70
 ============================================ ========== ==========
 
 The flow runs CORNERS slow and fast with the ss_n40C_1v44 and ff_n40C_1v95
 Liberty and a 5% derate. done and idle enter as inputs at the arrival
 times that block runs give at ss, 1.5 V, -40 C (latest) and ff, 1.98 V,
 85 C (earliest). pre_n and park must settle 1.0 ns before the next rising
-edge, the precharge row's time to restore a parked bitline at ss. While
-the constraints were being written, two runs of the flow with the same
-inputs gave setup slacks 0.20 ns apart, and the cause was not found. The
-three runs with the final constraints, the last of them the CI run's,
-each gave 0.371 ns.
+edge, the precharge row's time to restore a parked bitline at ss. CLK
+drives its ten loads with no tree, with a network delay of about 0.3 ns
+at the slow corner.
 
 The constraints leave two paths untimed by their structure. The write_tail
 latch is enabled by idle or the write flop rather than a clock, and its
@@ -342,14 +345,23 @@ place, and the seventeen with their supply straps cover 43.82 um by
 30.79 um. SAE, WDE and DETECT run across the slices in metal 3. Each
 slice block is clean in both DRC decks and LVS-matched to its typed-out
 netlist of xschem blocks, with the drawn array as its load
-(signoff/rows.toml and signoff/columns.toml, CI run). The array with both
+(signoff/rows.toml and signoff/columns.toml, run on 4a6b1dc). The array with both
 slices placed by Magic as the core places them was clean in the kit's
-KLayout deck and in Magic's full rules. The corner with core_ctrl and the
-predecoders, and the controller, are not drawn yet.
+KLayout deck and in Magic's full rules.
 
 .. image:: row_layout.png
 
 .. image:: column_layout.png
+
+The corner holds the two predecoders and core_ctrl, 21.30 um by 42.11 um,
+below the row slices and left of the column slices. Its done-to-SAE_I
+delay with the drawn column slices as its load is 0.28, 0.55 and 0.23 ns at tt, ss and
+ff, against 0.6 ns at ss (signoff/corner.toml, run on 4a6b1dc). The corner with
+the array and both slices was clean in both DRC decks. The macro is not
+assembled yet, so there is no LEF, and the macro's benches still hold
+core_ctrl and the predecoders as schematics.
+
+.. image:: corner_layout.png
 
 11. Multi-threshold read buffer
 -------------------------------
@@ -375,26 +387,25 @@ takes 28.0 nA, is 3.7% of the 1.5 uA limit (extracted array, CI run).
 -------------------------------
 
 The table below gives the figures measured with the array and the row and
-column slices extracted, capacitance only, from the `.ci/run` on commit
-8e790e6 (CI) and from single benches run with `signoff sim` on the fixed
-sources where that run lost them. The README's results section says why
-that run did not sign off.
+column slices extracted, capacitance only, in the `.ci/run` on commit
+4a6b1dc, which ended in SIGNOFF PASS on every configuration.
 
 ============================================ ========== ========== ======================
 Figure                                       Limit      Value      Run
 ============================================ ========== ========== ======================
-Read access at ss, 4 ns high phase (ns)      at most 8  5.40       read_access, ss
-Read access at ss, 8 ns high phase (ns)      at most 8  5.41       CI
-Read energy at tt (pJ)                       at most 6  5.95       CI
-Standby current at ff, 1.98 V, 85 C (nA)     1,500      56.1       CI
-Row slice, RWL_EN to RWL15 at ss (ns)        0.6        0.30       CI, rows
-Column slice, SAE to Q at 90% at ss (ns)     0.8        0.73       CI, columns
-Least read margin, 30 samples (ns)           at least 0 0.171      CI
+Read access at ss, 4 ns high phase (ns)      at most 8  5.24       4a6b1dc
+Read access at ss, 8 ns high phase (ns)      at most 8  5.24       4a6b1dc
+Read energy at tt (pJ)                       at most 6  5.91       4a6b1dc
+Standby current at ff, 1.98 V, 85 C (nA)     1,500      55.6       4a6b1dc
+Row slice, RWL_EN to RWL15 at ss (ns)        0.6        0.30       4a6b1dc, rows
+Column slice, SAE to Q at 90% at ss (ns)     0.8        0.73       4a6b1dc, columns
+Corner, DETECT to SAE_I at ss (ns)           0.6        0.55       4a6b1dc, corner
+Least read margin, 30 samples (ns)           at least 0 0.154      4a6b1dc
 ============================================ ========== ========== ======================
 
-Read energy splits over the blocks' supplies into 0.61 pJ in the
-controller, 1.59 pJ in core_ctrl, 0.27 pJ in the predecoders and row
-slices, 1.49 pJ in the precharge row and 1.99 pJ in the column slices with
+Read energy splits over the blocks' supplies into 0.52 pJ in the
+controller, 1.61 pJ in core_ctrl, 0.27 pJ in the predecoders and row
+slices, 1.49 pJ in the precharge row and 2.02 pJ in the column slices with
 the 16 Q loads. After a read that ends in the high phase, the bitlines park
 until CLK falls and precharge starts in the low phase, so the low phase
 must hold the precharge of a parked bitline, 1.0 ns at ss.

@@ -145,6 +145,30 @@ zapsram8 design notes
    row NOR2 pull-ups to 1.68 um, for 0.80 ns and less standby current at
    ff.
 
+1.19 Sense enable ended late on the drawn spine
+   On the drawn corner with the extracted column slices as its load, DONE
+   to the fall of SAE_I took 0.79 ns at ss against the corner's 0.6 ns,
+   where the schematic with estimated spines gave 0.49 ns. The slices put
+   about 65 fF of spine on SAE_I and 12 fF on DETECT, and with every wire
+   of the corner itself removed from the netlist it still took 0.61 ns, so
+   no drawing of the corner could meet it. The READ_DONE_N pull-downs went
+   from 0.84 to 1.68 um and the pull-up of SAE_X that READ_DONE_N drives
+   from 1.68 to 3.36 um, which gave 0.55 ns at ss in the corner's own
+   sign-off run.
+
+1.20 Read energy over its limit with the drawn corner in the core
+   With the extracted corner in place of the core_ctrl and predecoder
+   schematics, read_energy gave 6.21 pJ at tt against its limit of 6 pJ
+   (``signoff sim signoff/zapsram8.toml read_energy --corner tt`` on the
+   branch corner-core, commit 4badd0b). core_ctrl's share rose from 1.61
+   to 1.79 pJ and the rows' from 0.27 to 0.30 pJ. The corner's wires
+   carry 5 to 14 fF on each of about ten nets that switch in a read
+   (RWL_R, RWL_EN, RWL_EN_I, PRE_N_I, PARK_I, IDLE_N, the address latches'
+   enables and the latched address), where the schematic had 15 fF only on
+   the four address bits. The same branch met interlocks at tt and the
+   deselect race at ff, 1.5 V. The macro's benches keep the schematic
+   corner until a read saves about 0.3 pJ elsewhere.
+
 2. Controller
 -------------
 
@@ -204,6 +228,33 @@ zapsram8 design notes
    request off in reset at either clock level, so the reset term of 2.5
    went. A read now always ends with its bitlines parked or precharged by
    the low phase, whatever data it read.
+
+2.8 Flow timed the read_tail latch as gated clocks
+   Synthesis built the read_tail latch of 2.7 from CLK through two AND
+   gates with read_q and RST_N, so OpenSTA timed those gates as gated
+   clocks whose enables change in the high phase, and clock-tree
+   synthesis put a tree of clkbuf_4 cells on each gate's output. The CI
+   run on commit 3845973 then failed in the flow with -2.21 ns from the
+   latch to park, through cells that no bench simulated. read_tail now
+   clears on CLK alone and loads RST_N as its data, which maps to one
+   dlrtp_1 with its reset on CLK and its gate on read_q. Twelve random
+   Icarus runs of 200,000 steps each against the former RTL gave no
+   difference at any output. The flow now places and routes the
+   synthesised netlist as it is (2.9).
+
+2.9 The flow changed the netlist that the benches simulate
+   The flow synthesised the RTL again and added port buffers, timing
+   repair and clock-tree cells, none of which a bench saw. It now reads
+   the Verilog written by the same Yosys run as the benches' netlist,
+   holds every cell and signal net, adds no port buffer, clock tree,
+   antenna diode or decap, and writes the final logic netlist without
+   its tap and fill cells, which ctrl_flow compares with the synthesised
+   one as netlist_changes. A run with port buffers and the hold removed
+   gave 39 changes. The platform's power grid repeats every 27.2 um and
+   does not fit the controller's die, so a grid of its own keeps the
+   platform's layers and widths with one strap pair each way. The
+   platform places no well tap on rows narrower than 14.26 um, which sets
+   the die's width.
 
 3. Simulation and measurement
 -----------------------------
@@ -320,6 +371,20 @@ zapsram8 design notes
    enable is timed whichever phase raises it, and ctrl_bench then
    reported 2,183 failed checks under the fault.
 
+3.15 Sign-off run of 54 minutes with the drawn slices
+   The CI run on commit 4a6b1dc took 53 min 49 s on 8 cores and 342.7
+   CPU-minutes over its 743 run folders, against the 37 minutes of the
+   signed-off run before the slices. interlocks alone took 76
+   CPU-minutes, 55 runs of about 83 s, because it holds the extracted
+   row and column slices whole, 1,701 transistors, and deselect_race 16.5.
+   The run on commit 3845973, which shared the machine with design runs,
+   took 68 min 38 s. A maximum step of 0.5 ns in place of the 0.02 ns
+   step in write_time at tt, run by hand beside the same deck with its own
+   step, finished in 500 s while the other had not finished at 13 minutes
+   and was stopped. It moved t_write from 0.115 to 0.129 ns, so it was not
+   taken. The lighter interlock bench, with
+   each ordering and only the blocks it needs, is not built.
+
 4. Layout
 ---------
 
@@ -363,3 +428,9 @@ zapsram8 design notes
    joint, 0.02 um slivers where the two cells' p-implant edges nearly
    meet. Placed by Magic in one cell and written from there, as the core
    will be, the array with both slices gave none in either deck.
+
+4.7 Corner wells too close to the column slices
+   In the core with the corner placed, the corner's address row had its
+   n-well 1.175 um from the column slices' VDD_COL wells across x = 0,
+   against the 1.27 um spacing of wells on different nets. Every n-well
+   of the corner now stops at x = -1.30.

@@ -267,8 +267,8 @@ those of the sign-off run given in the README's results table.
 
 The signed-off macro was reviewed from its netlists and waveforms, and
 the plan beyond the specification by reading, which gave R23 to R32.
-R26 to R30 and R32 belong to the corner, the whole macro and the
-retention mode, which come next, and are open. The figures named here
+R29 is fixed with the corner. R26 to R28, R30 and R32 belong to the
+whole macro and the retention mode, and are open. The figures named here
 are those of the sign-off run given in the README's results table.
 
 .. list-table::
@@ -318,24 +318,30 @@ are those of the sign-off run given in the README's results table.
      - CI over its target, and the interlocks bench draws 10 samples a
        corner where the plan asks for 30.
      - Serious
-     - The block configurations now run beside the macro's. The lighter
-       interlocks bench belongs to the next issue.
-     - CI wall time in the README. Open.
+     - The block configurations run one after another beside the macro's
+       six workers. The lighter interlocks bench is not built (design note
+       3.15).
+     - The CI run on 4a6b1dc took 53 min 49 s and 342.7 CPU-minutes,
+       interlocks 76 of them (README). Open, in signoff/pending.
    * - R27
      - The datasheet gives no minimum clock period.
      - Minor
-     - Next issue.
-     - Open.
+     - Not built.
+     - Open, in signoff/pending.
    * - R28
      - CI cannot fall to 150 CPU-minutes with whole-macro benches.
      - Serious
-     - Next issue.
-     - Open.
+     - Not built. The critical-path array of the corner benches is not
+       drawn.
+     - 342.7 CPU-minutes in the CI run on 4a6b1dc. Open.
    * - R29
      - The routed controller would not be the netlist the benches simulate.
      - Serious
-     - Next issue.
-     - Open.
+     - The flow reads the Verilog of the Yosys run that writes the benches'
+       netlist and holds every cell and net. It adds no port buffer, clock
+       tree, repair cell, diode or decap (design notes 2.8 and 2.9).
+     - ctrl_flow row ctrl_netlist_changes, 0 in the CI run, beside the
+       locked routing, setup and hold rows. Fixed.
    * - R30
      - Leaving retention with every input at VSS writes zeros into row 0.
      - Serious
@@ -345,8 +351,9 @@ are those of the sign-off run given in the README's results table.
      - The column slice's row and energy share ignored the Q wire.
      - Moderate
      - The column slice puts D and Q at its own bottom edge, and its row
-       runs on the extracted Q wire with 10 fF. The controller's die and
-       the pin routes come with the macro.
+       runs on the extracted Q wire with 10 fF. The controller's die is
+       14.26 um wide, against the corner's 21.30 um. The pin routes come
+       with the macro.
      - signoff/columns.toml row column_clock_to_q at ss. The pin routes'
        energy waits for the macro's own read access bench. Partly fixed.
    * - R32

@@ -38,6 +38,7 @@ VIEWS = [
     ("array",   "zapsram8_bitcell", "bitcell_layout.png", 700, 1100),
     ("rows",    "zapsram8_row",     "row_layout.png",     900,  500),
     ("columns", "zapsram8_column",  "column_layout.png",  300, 1500),
+    ("corner",  "zapsram8_corner",  "corner_layout.png",  500, 1000),
 ]
 
 

@@ -22,10 +22,12 @@ drivers, seventeen column slices with skewed-inverter sense stages, output
 registers and differential write drivers (the replica column's slice holds
 the replica sense in place of a sense stage), and core_ctrl with the control
 buffers, interlocks, read done, write replica delay and address hold. The
-array and both slices are drawn. A
-synthesisable SystemVerilog controller latches the request and sets a read
-or write flop at the rising edge, which DONE clears. It is synthesised onto
-sky130_fd_sc_hd and simulated as the kit cells' transistors.
+array, both slices and the corner with core_ctrl and the predecoders are
+drawn. A synthesisable SystemVerilog controller latches the request and
+sets a read or write flop at the rising edge, which DONE clears. It is
+synthesised onto sky130_fd_sc_hd and simulated as the kit cells'
+transistors, and the stock OpenROAD flow places and routes that same
+netlist.
 
 ```
         CLK  CEN  WEN  RST_N  A[3:0]
@@ -51,54 +53,55 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
 operating conditions, timing, energy, standby current, hold margin and
 layout with their curves.
 
-The last full run of `.ci/run` on a fresh clone, at commit 8e790e6 on
-2026-12-25, took 36 min 1 s on 8 cores and did not sign off. signoff/array.toml,
-signoff/rows.toml and signoff/columns.toml each ended in SIGNOFF PASS, but
-signoff/zapsram8.toml ended in SIGNOFF FAIL for two reasons, both fixed
-since. The out-of-memory killer stopped ngspice in function_full,
-read_access, write_time, rbl_droop and one corner of function_corners,
-because the block configurations ran beside seven macro workers while a
-design run of the column slice was also simulating (the Makefile now runs
-them one after another beside six). The model, the controller's bench,
-reset test and flow stopped at an initial condition in the model's core
-deck that named a sense stage's nets as in the schematic, where the
-extracted column slice joins them with an underscore. The figures below
-name their run: "CI" for that run, and a command for the benches it lost,
-run on the fixed sources. Of the CI run's time, the 224 ngspice runs
-whose logs print their elapsed time sum to 39.4 minutes; the others, the
-flow, DRC and LVS were not timed, so the CPU-minutes of the whole run are
-not known. The signed-off run before the slices took 39 minutes. Every macro bench simulates the array and the
-row and column slices extracted from their layouts, capacitance only,
-with core_ctrl and the predecoders as schematics.
+The last full run of `.ci/run` on a fresh clone, at commit 4a6b1dc on
+2026-12-25 with an empty HOME, took 53 min 49 s on 8 cores and ended in
+SIGNOFF PASS on all five configurations: signoff/zapsram8.toml,
+signoff/array.toml, signoff/rows.toml, signoff/columns.toml and
+signoff/corner.toml. Its 743 run folders, each one single-threaded
+process, sum to 342.7 CPU-minutes, counted from each folder's command
+file to its log's last write. The largest shares are interlocks (76.0),
+function_full (36.4), model (34.2), function_corners (32.3) and
+write_time (23.0). The controller's flow runs on two threads for about a
+minute within its folder, so the sum is a little short there. The run
+is longer than the 37 minutes of the signed-off run before the slices,
+because the interlock and race benches now hold the extracted slices,
+and stays in signoff/pending (design note 3.15). Every macro bench
+simulates the array and the row and column slices extracted from their
+layouts, capacitance only, with core_ctrl and the predecoders as
+schematics. The figures below come from that run ("CI").
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| function_full, and function_low_vdd at 1.35 V (bits) | at least 512 | `signoff sim ... function_full --corner tt` | 512, 512 | | | | |
-| function_corners (bits) | at least 32 | CI, and `signoff sim ... function_corners --corner ss` | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | at most 8 | `signoff sim ... read_access --corner ss` on 54c7183 | | 5.40 | | | |
-| read_access_long_high, 8 ns high phase (ns) | at most 8 | CI | | 5.41 | | | |
-| write_time (ns) | at most 4 | `signoff sim ... write_time --corner sf` | | | | 0.21 | |
-| rbl_droop (%) | at most 30 | `signoff sim ... rbl_droop --corner ff` | | | 3.64 | | |
-| model_read_access, model against transistors (%) | at most 15 | `signoff sim ... model --corner tt` | 1.74 | | | | |
-| ctrl_bench, failed checks | 0 | `signoff sim ... ctrl_bench` | 0 | | | | |
+| function_full, and function_low_vdd at 1.35 V (bits) | at least 512 | CI | 512, 512 | | | | |
+| function_corners (bits) | at least 32 | CI | 32 | 32 | 32 | 32 | 32 |
+| read_access (ns) | at most 8 | CI | 2.54 | 5.24 | 2.05 | 4.40 | 3.78 |
+| read_access_long_high, 8 ns high phase (ns) | at most 8 | CI | | 5.24 | | | |
+| write_time (ns) | at most 4 | CI | 0.12 | 0.28 | 0.08 | 0.21 | 0.20 |
+| rbl_droop (%) | at most 30 | CI | | | 3.63 | | |
+| model_read_access, model against transistors (%) | at most 15 | CI | 1.47 | 2.62 | 1.81 | 2.27 | 1.97 |
+| ctrl_bench, failed checks | 0 | CI | 0 | | | | |
+| ctrl_reset, unknown outputs | 0 | CI | 0 | | | | |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, at least 0, at least 0 | CI | 0, 0.695 ns, 0.258 ns | | | | |
+| ctrl_netlist_changes, instances the flow changed | 0 | CI | 0 | | | | |
 | standby_leakage (uA, stretch 0.5) | at most 1.5 | CI | | | 0.056 | | |
-| read_energy (pJ) | at most 6 | CI | 5.95 | | | | |
-| replica_bitline_fall_schematic (ns) | at most 0.8 | CI | | 0.42 | 0.20 | | |
-| row_read_wordline, row slice (ns) | at most 0.6 | CI, signoff/rows.toml | | 0.30 | | | |
+| read_energy (pJ) | at most 6 | CI | 5.91 | | | | |
+| replica_bitline_fall_schematic (ns) | at most 0.8 | CI | 0.25 | 0.43 | 0.20 | 0.28 | 0.42 |
+| row_read_wordline, row slice (ns) | at most 0.6 | CI, signoff/rows.toml | 0.14 | 0.30 | 0.11 | | |
 | column_clock_to_q, column slice (ns) | at most 0.8 | CI, signoff/columns.toml | 0.33 | 0.73 | 0.25 | | |
+| corner_done_to_sae, corner (ns) | at most 0.6 | CI, signoff/corner.toml | 0.28 | 0.55 | 0.23 | | |
 | replica_bitline_fall, array alone (ns) | at most 0.8 | CI, signoff/array.toml | 0.20 | 0.34 | 0.16 | | |
 
 Read energy splits over the blocks' own supplies as below (CI, tt).
 
 | Block | Read energy (pJ) |
 |---|---|
-| Controller | 0.61 |
-| core_ctrl | 1.59 |
+| Controller | 0.52 |
+| core_ctrl | 1.61 |
 | Predecoders and row slices | 0.27 |
 | Precharge row | 1.49 |
 | Bitcell array | 0.00 |
-| Column slices, with the 16 Q loads of 10 fF | 1.99 |
-| Total | 5.95 |
+| Column slices, with the 16 Q loads of 10 fF | 2.02 |
+| Total | 5.91 |
 
 The project's target of 4 pJ with the slices drawn is not met and stands
 in signoff/pending with its three attempts (design note 1.17). The
@@ -114,25 +117,26 @@ over all samples and where it fell (CI).
 
 | Row | Samples | Least margin | Where |
 |---|---|---|---|
-| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.171 ns | ff |
+| read_margin_time, read-1 SO at 90% before DONE | 30 at each corner | 0.154 ns | ff |
 | read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.006 of VDD | fs |
 | read_margin_data, wrong bits | 30 at each corner | 0 | |
 | write_margin, later flip before DONE | 30 at sf and fs | 1.017 ns | fs |
-| interlocks_read_wordline | 10 at each corner | 0.239 ns | ff |
-| interlocks_precharge_after_idle | 10 at each corner | 0.516 ns | sf |
-| interlocks_write_wordline | 10 at each corner | 0.248 ns | ff |
-| interlocks_bitline_release | 10 at each corner | 0.524 ns | ff |
-| interlocks_park_after_idle | 10 at each corner | 0.281 ns | ff |
-| interlocks_park_overlap | 10 at each corner | 0.073 ns | ff |
-| interlocks_address_hold | 10 at each corner | 0.296 ns | ff |
+| interlocks_read_wordline | 10 at each corner | 0.238 ns | ff |
+| interlocks_precharge_after_idle | 10 at each corner | 0.513 ns | sf |
+| interlocks_write_wordline | 10 at each corner | 0.246 ns | ff |
+| interlocks_bitline_release | 10 at each corner | 0.517 ns | ff |
+| interlocks_park_after_idle | 10 at each corner | 0.283 ns | ff |
+| interlocks_park_overlap | 10 at each corner | 0.068 ns | ff |
+| interlocks_address_hold | 10 at each corner | 0.298 ns | ff |
 | interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 140.7 mV | sf |
-| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.2 mV | fs |
+| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.1 mV | fs |
 | race_deselect and race_overlap, every corner | nominal | 141.0 mV | sf |
 | race_deselect_low_supply and race_overlap_low_supply, ff at 1.5 V | nominal | 138.4 mV | ff |
 
-read_margin_time is 0.64 ns or more at ss, against the goal of at most
-0.5 ns (design note 1.14). park_overlap fell from 0.238 to 0.073 ns at ff
-with the smaller PARK_I driver and stays positive in every sample.
+read_margin_time is 0.59 ns or more at ss, against the goal of at most
+0.5 ns (design note 1.14). read_margin_zero is the largest read-0 SO peak
+over all samples, 0.006 of VDD, far inside its bound. park_overlap is the
+least margin and stays positive in every sample.
 
 The hold margin rows run 40 fixed-seed mismatch samples of the bitcell at
 1.5 V (CI). Mean less four sigma is the specification's figure, and the
@@ -147,18 +151,17 @@ table gives it with its parts.
 
 Standby leakage is the worst of six stops, each 1 us long, with the clock
 stopped high and then low after a read, a write and a deselected cycle,
-and of three data patterns. A clock stopped high after a read now parks
-the bitlines. The worst stop was idle, the clock stopped low after a read
-with CEN low and the bitlines precharged, at 56.1 nA, and the parked
-stops drew 37.3 nA or less (CI).
+and of three data patterns. The worst stop was the clock stopped high
+after a write, at 55.6 nA, with the clock stopped low after a read with
+CEN low and the bitlines precharged close behind at 55.4 nA. The parked
+stops drew 37.5 nA or less (CI).
 
 Of the planted faults, fault_idle_interlock (precharge without waiting
-for IDLE) and fault_read_buffer were caught in the CI run, and
-fault_row_wiring (a row's predecoded input on the wrong line) by the row
-slice's LVS and fault_array_contact by the array's DRC. fault_sae_phase
-could not be judged there, because ctrl_bench had stopped without the
-fault too. CI prints `signoff/pending`, which holds no row of the
-specification, and the project's three unmet targets.
+for IDLE), fault_read_buffer and fault_sae_phase were caught in the CI
+run, fault_row_wiring by the row slice's LVS, fault_corner_wiring by the
+corner's LVS and fault_array_contact by the array's DRC. CI prints
+`signoff/pending`, which holds no row of the specification, and the
+project's unmet targets.
 
 ## 2. Blocks
 
@@ -180,8 +183,8 @@ the schematic.
 | sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5 under a pfet_01v8_hvt 0.84/0.15 header that conducts only while SAE is high, trip point 0.47 to 0.56 of VDD. Master-slave register of clocked inverters that samples at the fall of SAE, with a local SAE_B inverter of 0.84 over 0.42 um and slave inputs of 1.26 um. Q buffer 2 um over 0.42 um |
 | replica sense | The sense stage's skewed inverter on the replica bitline under a pfet_01v8_hvt 0.84/0.15 header gated by the replica bitline itself, trip point 0.36 to 0.51 of VDD, then the master's clocked inverter held open and a 2 um over 0.84 um driver onto DETECT |
 | write_driver | Clocked-inverter D latch closed while WDE is high, NAND2 gates and drivers pfet_01v8_hvt 3 um over nfet_01v8 1 um. A seventeenth driver with D low drives the replica column |
-| core_ctrl | Break-before-make between precharge and park. RWL_EN_I waits for PRE_N_I and WWL_EN_I for the replica column's WBLB_R, each through a long-channel NAND input. Spine drivers sized for read energy: PRE_N_I 4 over 1 um, RWL_EN_I 3 over 1 um, SAE_I 4 over 3 um, PARK_I 2 over 1.5 um. Read done from DETECT and the replica wordline. Write replica delay of four 0.42/0.5 inverters. SAE_I ends on DONE. IDLE from a NOR3 of the replica wordlines and SAE_I. Address latches transparent only while IDLE is high and no access enable is |
-| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtn_1 input latches, two dfrtp_1 access flops cleared by DONE, one dlxtn_1 that holds WDE until IDLE, 13 gates and a buffer, 251 um2, written flat as transistors with junction areas |
+| core_ctrl | Break-before-make between precharge and park. RWL_EN_I waits for PRE_N_I and WWL_EN_I for the replica column's WBLB_R, each through a long-channel NAND input. Spine drivers sized for read energy: PRE_N_I 4 over 1 um, RWL_EN_I 3 over 1 um, SAE_I 4 over 3 um, PARK_I 2 over 1.5 um. Read done from DETECT and the replica wordline, with READ_DONE_N pull-downs of 1.68 um and the SAE_X pull-up of 3.36 um for the drawn SAE_I spine. Write replica delay of four 0.42/0.5 inverters. SAE_I ends on DONE. IDLE from a NOR3 of the replica wordlines and SAE_I. Address latches transparent only while IDLE is high and no access enable is |
+| zapsram8_ctrl | Six sky130_fd_sc_hd__dlrtn_1 input latches, two dfrtp_1 access flops cleared by DONE, one dlrtp_1 read_tail latch cleared by CLK, one dlxtn_1 that holds WDE until IDLE, 13 gates and sae's buffer, 269 um2, written flat as transistors with junction areas |
 
 Every peripheral PMOS that is off in standby or idle is pfet_01v8_hvt. The
 sense stage's pfet_01v8_lvt pull-up sits under its hvt header, so it leaks
@@ -236,6 +239,33 @@ replica sense in the sense stage's place. The sixteen row slices cover
 ![Row slice](doc/row_layout.png)
 
 ![Column slice](doc/column_layout.png)
+
+layout/zapsram8_corner.tcl draws the corner at the crossing of the row
+and column spines, below the row slices and left of the column slices:
+the two predecoders on VDD_ROW in one row and core_ctrl on VDD_CTRL in
+four, 21.30 um by 42.11 um. The predecoded lines, RWL_EN_I and WWL_EN_I
+meet the row slices' spines at its top edge, where PRE_N_I, PARK_I and
+RWL_R leave on the outer tracks for the precharge and replica rows.
+SAE_I, WDE_I and DETECT meet the column slices' metal 3 at its right
+edge, and the controller's nets arrive at its bottom edge.
+signoff/corner.toml signs it off with the drawn column slices as its
+load. Its row runs from DETECT at 50% to SAE_I falling at 50% at the
+corner's edge, at most 0.6 ns at ss, and took 0.55 ns there in the CI
+run. A planted fault takes the DONE
+gate's input from the wrong track, and LVS catches it. The corner placed
+with the array and both slices was clean in the kit's KLayout deck and in
+Magic's full rules. The core's benches still simulate core_ctrl and the
+predecoders as schematics: with the extracted corner in their place,
+read_energy gave 6.21 pJ at tt against its limit of 6 pJ (design note
+1.20).
+
+The stock OpenROAD flow places and routes the controller's synthesised
+netlist as it is, on a die of 14.26 um by 40.80 um with 55% of its core
+in cells. It adds no port buffer, clock tree, repair cell, antenna diode
+or decap, and ctrl_flow counts the instances in which its final netlist
+differs from the synthesised one: none in the CI run (design note 2.9).
+
+![Corner](doc/corner_layout.png)
 
 signoff/rows.toml and signoff/columns.toml sign off each slice block with
 the drawn array as its load: DRC, LVS, and one row each on the extracted
@@ -295,15 +325,15 @@ run, also needs matplotlib.
 |---|---|
 | xschem/ | Block schematics, netlisted into build/spice by `make netlists` |
 | spice/ | The array, slice and core netlists typed out by scripts/gen_core.py, and the macro wrapper |
-| layout/ | The Magic scripts that draw the array and the row and column slices, their shared drawing procedures, and the script that renders their views |
-| rtl/, syn/ | The controller, its co-simulation wrapper, the real-number macro model, the controller's synthesis and its OpenROAD flow script |
+| layout/ | The Magic scripts that draw the array, the row and column slices and the corner, their shared drawing procedures, and the script that renders their views |
+| rtl/, syn/ | The controller, its co-simulation wrapper, the real-number macro model, the controller's synthesis, and its OpenROAD flow script with the flow's hooks in syn/ctrl_flow |
 | benches/ | The sign-off benches and their measurement scripts |
-| benches/array/, benches/rows/, benches/columns/ | The benches of the array's and the slices' own configurations |
+| benches/array/, benches/rows/, benches/columns/, benches/corner/ | The benches of the array's, the slices' and the corner's own configurations |
 | benches/model/, benches/ctrl/ | The model's block decks and critical reads, and the controller's bench and reset test |
 | benches/curves/ | The configuration of the datasheet's model sweep, read by `make curves` alone |
 | benches/blocks/, benches/design/ | Block checks and design runs, run by hand |
 | benches/crossings/ | The configuration of the crossing corners, read by `make crossings` alone |
 | scripts/ | Generators of the typed-out netlists and of the bench stimulus, and the model's parameter extraction |
-| signoff/ | The sign-off configurations of the macro, the array and the two slices, the locked limits and the pending list |
+| signoff/ | The sign-off configurations of the macro, the array, the two slices and the corner, the locked limits and the pending list |
 | doc/ | The design review, the design notes, the crossing runs and the layout views |
 | tests/ | Unit tests of the scripts, with inputs written here in tests/cases, kit excerpts in tests/fixtures and the planted faults in tests/faults |
