@@ -14,7 +14,7 @@ BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(SPICE)/,$(addsuffix .spice,$(BLOCKS)))
 PATTERNS   := function_full function_corners read_access read_access_long write_time rbl_droop read_energy interlocks standby_leakage
 
-.PHONY: all netlists generated layout views controller cosim stimulus check signoff test function devices blocks crossings curves clean
+.PHONY: all netlists generated layout views controller cosim stimulus check signoff test function devices blocks crossings periods curves clean
 
 all: netlists generated layout controller cosim stimulus
 
@@ -161,6 +161,20 @@ CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_hig
 crossings: all
 	signoff sim benches/crossings/crossings.toml hold_margin read_margin write_margin interlocks read_access rbl_droop \
 	  --corner $(CROSSINGS) --samples 0 -j $(SIGNOFF_JOBS) --out $(BUILD)/crossings
+
+# ------------------------------------------------------------------
+# Minimum period
+# ------------------------------------------------------------------
+# function_period at each corner's period in scripts/patterns.py, one
+# corner at a time, logs in build/periods.
+PERIOD_CORNERS := tt ss ff sf fs
+
+periods: all
+	$(PYTHON) scripts/patterns.py $(BUILD)/stimulus $(addprefix function_period_,$(PERIOD_CORNERS))
+	@status=0; for corner in $(PERIOD_CORNERS); do \
+	  signoff sim benches/periods/periods.toml period_$$corner --corner $$corner --out $(BUILD)/periods/$$corner \
+	    || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------
 # Datasheet curves

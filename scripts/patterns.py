@@ -11,6 +11,7 @@ states) and NAME.json (the cycles driven and the words to check).
 
 import argparse
 import dataclasses
+import functools
 import json
 import sys
 from pathlib import Path
@@ -170,9 +171,47 @@ def interlocks():
     return Pattern("interlocks", cycles, array=None)
 
 
+# ------------------------------------------------------------------
+# Minimum period
+# ------------------------------------------------------------------
+# The shortest period, in steps of 0.5 ns, at which function_period read
+# back every bit in make periods, with the high phase half of it.
+PERIODS_NS = {"tt": 3.5, "ss": 6.5, "ff": 3.0, "sf": 7.0, "fs": 5.0}
+
+
+def function_period(period_ns, high_ns=None):
+    """Writes and reads of rows 15 and 0 back to back, a read after a
+    deselected cycle, at a period and high phase of their own, under
+    fourteen rows of ones."""
+    top = ROWS - 1
+    cycles = [
+        Cycle("idle"),
+        Cycle("write", top, CHECKER),
+        Cycle("read", top, expect=CHECKER),
+        Cycle("write", 0, CHECKER ^ ONES),
+        Cycle("read", top, expect=CHECKER),
+        Cycle("read", 0, expect=CHECKER ^ ONES),
+        Cycle("write", top, CHECKER ^ ONES),
+        Cycle("read", top, expect=CHECKER ^ ONES),
+        Cycle("idle"),
+        Cycle("read", 0, expect=CHECKER ^ ONES, cen_setup_ns=2.5),
+        Cycle("idle"),
+    ]
+    state = {row: ONES for row in range(1, top)}
+    return Pattern("function_period", cycles, state=state, period_ns=period_ns,
+                   high_ns=period_ns / 2 if high_ns is None else high_ns)
+
+
+def period_pattern(corner):
+    pattern = function_period(PERIODS_NS[corner])
+    pattern.name = f"function_period_{corner}"
+    return pattern
+
+
 PATTERNS = {name: globals()[name] for name in
             ("function_full", "function_corners", "read_access", "read_access_long", "write_time", "rbl_droop",
              "read_energy", "interlocks")}
+PATTERNS.update({f"function_period_{corner}": functools.partial(period_pattern, corner) for corner in PERIODS_NS})
 
 
 # ------------------------------------------------------------------
