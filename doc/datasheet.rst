@@ -158,6 +158,25 @@ The least low phase is 6 ns in every bench's 10 ns period, and 4 ns in
 read_access_long at ss, with an 8 ns high phase in a 12 ns period. The cycle figures give the time that an access
 occupies the macro, and every bench ran at a 10 ns period.
 
+The shortest clock period at which function_period read back every bit
+is given below for each corner, found in steps of 0.5 ns with high and
+low phases of half the period (`make periods` on commit 1776ebc, array
+and slices extracted, core_ctrl and the predecoders as schematics, the
+controller as its synthesised netlist, no mismatch). function_period
+writes and reads rows 15 and 0 back to back and reads after a deselected
+cycle, 80 bits in all, with inputs launched 2.0 ns after each rising
+edge. At a period 0.5 ns shorter, every corner lost bits in the design
+runs of the search.
+
+============================== ======= ======= ======= ======= =======
+Parameter                      tt      ss      ff      sf      fs
+============================== ======= ======= ======= ======= =======
+Minimum period (ns)            3.5     6.5     3.0     7.0     5.0
+High and low phase (ns)        1.75    3.25    1.5     3.5     2.5
+Bits read back, of 80          80      80      80      80      80
+Bits at 0.5 ns shorter, of 80  56      70      56      64      40
+============================== ======= ======= ======= ======= =======
+
 Inputs were launched 2.0 ns after each rising edge in every bench, so
 t_setup was tested at 8.0 ns for A, WEN and D, and t_hold at 2.0 ns; a
 read with a 1.0 ns high phase whose inputs moved 0.5 ns after its edge

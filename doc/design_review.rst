@@ -326,8 +326,12 @@ are those of the sign-off run given in the README's results table.
    * - R27
      - The datasheet gives no minimum clock period.
      - Minor
-     - Not built.
-     - Open, in signoff/pending.
+     - function_period writes and reads back to back at each corner's
+       period, with half-period phases. The datasheet gives each corner's
+       shortest passing period in steps of 0.5 ns.
+     - `make periods` on commit 1776ebc, a design run on the core with the
+       schematic corner. Not yet a sign-off row on the assembled macro.
+       Partly fixed, in signoff/pending.
    * - R28
      - CI cannot fall to 150 CPU-minutes with whole-macro benches.
      - Serious

@@ -156,6 +156,13 @@ after a write, at 55.6 nA, with the clock stopped low after a read with
 CEN low and the bitlines precharged close behind at 55.4 nA. The parked
 stops drew 37.5 nA or less (CI).
 
+`make periods`, a design run that CI does not make, runs function_period
+at each corner's shortest passing period: 3.5 ns at tt, 6.5 ns at ss,
+3.0 ns at ff, 7.0 ns at sf and 5.0 ns at fs, with high and low phases of
+half the period. Each read back all 80 of its bits on commit 1776ebc,
+and 0.5 ns less lost bits at every corner. The datasheet gives the table
+(section 4.2). The periods are not yet shown on the assembled macro.
+
 Of the planted faults, fault_idle_interlock (precharge without waiting
 for IDLE), fault_read_buffer and fault_sae_phase were caught in the CI
 run, fault_row_wiring by the row slice's LVS, fault_corner_wiring by the
@@ -303,7 +310,8 @@ and one bitcell's standby current with either value stored. `make blocks`
 runs the block checks in benches/blocks. `make crossings` runs the short
 benches of every block, and read access and droop on the extracted array,
 once at the crossings of the ranges, and doc/crossings.rst records the
-results. `make curves` runs the model at every corner and supply, the
+results. `make periods` runs function_period at each corner's minimum
+period. `make curves` runs the model at every corner and supply, the
 standby bench against temperature, the hold bench and the critical read,
 and draws the datasheet's curves into doc/.
 
