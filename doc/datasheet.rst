@@ -165,7 +165,8 @@ and slices extracted, core_ctrl and the predecoders as schematics, the
 controller as its synthesised netlist, no mismatch). function_period
 writes and reads rows 15 and 0 back to back and reads after a deselected
 cycle, 80 bits in all, with inputs launched 2.0 ns after each rising
-edge. At a period 0.5 ns shorter, every corner lost bits in the design
+edge, so A, WEN and D met a setup of the period less 2.0 ns, 1.0 ns at
+ff. At a period 0.5 ns shorter, every corner lost bits in the design
 runs of the search.
 
 ============================== ======= ======= ======= ======= =======
@@ -177,7 +178,7 @@ Bits read back, of 80          80      80      80      80      80
 Bits at 0.5 ns shorter, of 80  56      70      56      64      40
 ============================== ======= ======= ======= ======= =======
 
-Inputs were launched 2.0 ns after each rising edge in every bench, so
+Inputs were launched 2.0 ns after each rising edge in every sign-off bench, so
 t_setup was tested at 8.0 ns for A, WEN and D, and t_hold at 2.0 ns; a
 read with a 1.0 ns high phase whose inputs moved 0.5 ns after its edge
 (function_corners) passed at every corner. A read after a deselected cycle
