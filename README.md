@@ -68,7 +68,10 @@ because the interlock and race benches now hold the extracted slices,
 and stays in signoff/pending (design note 3.15). Every macro bench
 simulates the array and the row and column slices extracted from their
 layouts, capacitance only, with core_ctrl and the predecoders as
-schematics. The figures below come from that run ("CI").
+schematics. The figures below come from that run ("CI"). A second run,
+at commit f100663 after `make periods` was added, ended in SIGNOFF PASS
+on all five configurations in 52 min 1 s and 323.1 CPU-minutes, with the
+same figures.
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
