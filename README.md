@@ -71,7 +71,7 @@ layouts, capacitance only, with core_ctrl and the predecoders as
 schematics. The figures below come from that run ("CI"). A second run,
 at commit f100663 after `make periods` was added, ended in SIGNOFF PASS
 on all five configurations in 52 min 1 s and 323.1 CPU-minutes, with the
-same figures.
+same least and greatest value of every row.
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
