@@ -169,8 +169,7 @@ crossings: all
 # corner at a time, logs in build/periods.
 PERIOD_CORNERS := tt ss ff sf fs
 
-periods: all
-	$(PYTHON) scripts/patterns.py $(BUILD)/stimulus $(addprefix function_period_,$(PERIOD_CORNERS))
+periods: all $(foreach corner,$(PERIOD_CORNERS),$(BUILD)/stimulus/function_period_$(corner).spice)
 	@status=0; for corner in $(PERIOD_CORNERS); do \
 	  signoff sim benches/periods/periods.toml period_$$corner --corner $$corner --out $(BUILD)/periods/$$corner \
 	    || status=1; \

@@ -179,9 +179,9 @@ def interlocks():
 PERIODS_NS = {"tt": 3.5, "ss": 6.5, "ff": 3.0, "sf": 7.0, "fs": 5.0}
 
 
-def function_period(period_ns, high_ns=None):
+def function_period(corner):
     """Writes and reads of rows 15 and 0 back to back, a read after a
-    deselected cycle, at a period and high phase of their own, under
+    deselected cycle, at the corner's period with half of it high, under
     fourteen rows of ones."""
     top = ROWS - 1
     cycles = [
@@ -198,20 +198,14 @@ def function_period(period_ns, high_ns=None):
         Cycle("idle"),
     ]
     state = {row: ONES for row in range(1, top)}
-    return Pattern("function_period", cycles, state=state, period_ns=period_ns,
-                   high_ns=period_ns / 2 if high_ns is None else high_ns)
-
-
-def period_pattern(corner):
-    pattern = function_period(PERIODS_NS[corner])
-    pattern.name = f"function_period_{corner}"
-    return pattern
+    period = PERIODS_NS[corner]
+    return Pattern(f"function_period_{corner}", cycles, state=state, period_ns=period, high_ns=period / 2)
 
 
 PATTERNS = {name: globals()[name] for name in
             ("function_full", "function_corners", "read_access", "read_access_long", "write_time", "rbl_droop",
              "read_energy", "interlocks")}
-PATTERNS.update({f"function_period_{corner}": functools.partial(period_pattern, corner) for corner in PERIODS_NS})
+PATTERNS.update({f"function_period_{corner}": functools.partial(function_period, corner) for corner in PERIODS_NS})
 
 
 # ------------------------------------------------------------------
