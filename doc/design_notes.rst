@@ -256,6 +256,17 @@ zapsram8 design notes
    platform places no well tap on rows narrower than 14.26 um, which sets
    the die's width.
 
+2.10 Held cells stopped the flow's supply and tree steps
+   With every cell and net held from the start, global_connect left the
+   cells' supply pins open (ODB-0383), held supply nets were skipped the
+   same way (ODB-0379), and clock-tree synthesis stopped when it tried to
+   reconnect a held flop (ODB-0370). The hold now covers signal nets only,
+   is lifted after the floorplan's repair so that the power grid can tie
+   the supply pins, and is set again after it, and the tree builder is
+   told to skip CLK. The flow also rounds the core up to its 2.72 um row
+   grid, so a half-row margin became a whole row and the outer rails left
+   the die; the core now keeps one row of margin above and below.
+
 3. Simulation and measurement
 -----------------------------
 
@@ -434,3 +445,8 @@ zapsram8 design notes
    n-well 1.175 um from the column slices' VDD_COL wells across x = 0,
    against the 1.27 um spacing of wells on different nets. Every n-well
    of the corner now stops at x = -1.30.
+
+4.8 Corner supply open after a row moved
+   The corner's first LVS found VSS open on the first inverter of the
+   write replica delay. Its row had been moved 0.6 um left, but the row's
+   rails still started at the old edge. The rails now start with the row.
