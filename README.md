@@ -71,7 +71,8 @@ layouts, capacitance only, with core_ctrl and the predecoders as
 schematics. The figures below come from that run ("CI"). A second run,
 at commit f100663 after `make periods` was added, ended in SIGNOFF PASS
 on all five configurations in 52 min 1 s and 323.1 CPU-minutes, with the
-same least and greatest value of every row.
+same least and greatest value of every row. A third, at commit 4ecc002,
+ended in SIGNOFF PASS on all five in 53 min 41 s and 337.2 CPU-minutes.
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
