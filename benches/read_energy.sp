@@ -34,14 +34,54 @@ xcore pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5
 * ------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------
-* Energy runs from the read's rising edge to the next one, so it
-* includes the precharge that restores the bitlines.
+* Energy runs from each measured read's rising edge to the next one, so
+* it includes the precharge that restores the bitlines and the step to
+* the next read's address. The figure is the worse of the two reads.
 .tran 0.05n {t_end} uic
-.meas tran e_ctrl_pj      integ par('-i(vctrl) * vdd * 1e12')      from={t_read} to={t_read + 10n}
-.meas tran e_cell_pj      integ par('-i(vcell) * vdd * 1e12')      from={t_read} to={t_read + 10n}
-.meas tran e_pre_pj       integ par('-i(vpre) * vdd * 1e12')       from={t_read} to={t_read + 10n}
-.meas tran e_row_pj       integ par('-i(vrow) * vdd * 1e12')       from={t_read} to={t_read + 10n}
-.meas tran e_col_pj       integ par('-i(vcol) * vdd * 1e12')       from={t_read} to={t_read + 10n}
-.meas tran e_core_ctrl_pj integ par('-i(vcore_ctrl) * vdd * 1e12') from={t_read} to={t_read + 10n}
-.meas tran q_word         find v(q0) at={t_read + 9.5n}
-.meas tran e_read_pj      param='e_ctrl_pj + e_cell_pj + e_pre_pj + e_row_pj + e_col_pj + e_core_ctrl_pj'
+.save i(vctrl) i(vcell) i(vpre) i(vrow) i(vcol) i(vcore_ctrl) v(xcore.pre_n_i)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* read of row 1 after row 14
+.meas tran q_ctrl_14_1        integ i(vctrl)      from={t_read_14_1} to={t_read_14_1 + 10n}
+.meas tran q_cell_14_1        integ i(vcell)      from={t_read_14_1} to={t_read_14_1 + 10n}
+.meas tran q_pre_14_1         integ i(vpre)       from={t_read_14_1} to={t_read_14_1 + 10n}
+.meas tran q_row_14_1         integ i(vrow)       from={t_read_14_1} to={t_read_14_1 + 10n}
+.meas tran q_col_14_1         integ i(vcol)       from={t_read_14_1} to={t_read_14_1 + 10n}
+.meas tran q_core_ctrl_14_1   integ i(vcore_ctrl) from={t_read_14_1} to={t_read_14_1 + 10n}
+.meas tran e_ctrl_14_1_pj        param='-q_ctrl_14_1 * vdd * 1e12'
+.meas tran e_cell_14_1_pj        param='-q_cell_14_1 * vdd * 1e12'
+.meas tran e_pre_14_1_pj         param='-q_pre_14_1 * vdd * 1e12'
+.meas tran e_row_14_1_pj         param='-q_row_14_1 * vdd * 1e12'
+.meas tran e_col_14_1_pj         param='-q_col_14_1 * vdd * 1e12'
+.meas tran e_core_ctrl_14_1_pj   param='-q_core_ctrl_14_1 * vdd * 1e12'
+.meas tran e_read_14_1_pj        param='e_ctrl_14_1_pj + e_cell_14_1_pj + e_pre_14_1_pj + e_row_14_1_pj
++                                     + e_col_14_1_pj + e_core_ctrl_14_1_pj'
+
+* read of row 15 after row 0
+.meas tran q_ctrl_0_15        integ i(vctrl)      from={t_read_0_15} to={t_read_0_15 + 10n}
+.meas tran q_cell_0_15        integ i(vcell)      from={t_read_0_15} to={t_read_0_15 + 10n}
+.meas tran q_pre_0_15         integ i(vpre)       from={t_read_0_15} to={t_read_0_15 + 10n}
+.meas tran q_row_0_15         integ i(vrow)       from={t_read_0_15} to={t_read_0_15 + 10n}
+.meas tran q_col_0_15         integ i(vcol)       from={t_read_0_15} to={t_read_0_15 + 10n}
+.meas tran q_core_ctrl_0_15   integ i(vcore_ctrl) from={t_read_0_15} to={t_read_0_15 + 10n}
+.meas tran e_ctrl_0_15_pj        param='-q_ctrl_0_15 * vdd * 1e12'
+.meas tran e_cell_0_15_pj        param='-q_cell_0_15 * vdd * 1e12'
+.meas tran e_pre_0_15_pj         param='-q_pre_0_15 * vdd * 1e12'
+.meas tran e_row_0_15_pj         param='-q_row_0_15 * vdd * 1e12'
+.meas tran e_col_0_15_pj         param='-q_col_0_15 * vdd * 1e12'
+.meas tran e_core_ctrl_0_15_pj   param='-q_core_ctrl_0_15 * vdd * 1e12'
+.meas tran e_read_0_15_pj        param='e_ctrl_0_15_pj + e_cell_0_15_pj + e_pre_0_15_pj + e_row_0_15_pj
++                                     + e_col_0_15_pj + e_core_ctrl_0_15_pj'
+
+.meas tran e_read_pj param='max(e_read_14_1_pj, e_read_0_15_pj)'
+
+* Q of every read, for the read-back score. ngspice -b runs the netlist's
+* analysis again after a control block unless the block quits.
+.control
+  run
+  set wr_singlescale
+  set wr_vecnames
+  wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xcore.pre_n_i)
+  quit
+.endc

@@ -146,10 +146,16 @@ def rbl_droop():
 
 def read_energy():
     """A word that discharges every read bitline, read after its inverse
-    and followed by another read, so that its precharge is a read's."""
-    cycles = [Cycle("idle"), Cycle("read", 1, expect=0x0000), Cycle("read", 0, expect=ONES, label="read"),
-              Cycle("read", 1, expect=0x0000), Cycle("idle")]
-    return Pattern("read_energy", cycles, state={0: ONES}, array="xcore.xarray")
+    and followed by another read, so that its precharge is a read's. The
+    inverse sits at an address that differs in every bit, once with the
+    address bits rising and once falling, so that both predecoders and
+    every address latch switch in the measured cycle."""
+    cycles = [Cycle("idle"),
+              Cycle("read", 14, expect=0x0000), Cycle("read", 1, expect=ONES, label="read_14_1"),
+              Cycle("read", 14, expect=0x0000),
+              Cycle("read", 0, expect=0x0000), Cycle("read", 15, expect=ONES, label="read_0_15"),
+              Cycle("read", 0, expect=0x0000), Cycle("idle")]
+    return Pattern("read_energy", cycles, state={1: ONES, 15: ONES}, array="xcore.xarray")
 
 
 def interlocks():
