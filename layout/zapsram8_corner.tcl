@@ -487,18 +487,18 @@ proc risers {net} {
 load zapsram8_predecoder -silent
 
 set predecode_right [stages predecode $left [list \
-    inv0  [inverter A0 A0_N 1.0 2.0] \
-    inv1  [inverter A1 A1_N 1.0 2.0] \
-    pl0   [nand2 A0_N A1_N PL_N0 2.0 2.0] \
-    pl1   [nand2 A0   A1_N PL_N1 2.0 2.0] \
-    pl2   [nand2 A0_N A1   PL_N2 2.0 2.0] \
-    pl3   [nand2 A0   A1   PL_N3 2.0 2.0] \
-    inv2  [inverter A2 A2_N 1.0 2.0] \
-    inv3  [inverter A3 A3_N 1.0 2.0] \
-    ph0   [nand2 A2_N A3_N PH_N0 2.0 2.0] \
-    ph1   [nand2 A2   A3_N PH_N1 2.0 2.0] \
-    ph2   [nand2 A2_N A3   PH_N2 2.0 2.0] \
-    ph3   [nand2 A2   A3   PH_N3 2.0 2.0] \
+    inv0  [inverter A0 A0_N 0.42 0.84] \
+    inv1  [inverter A1 A1_N 0.42 0.84] \
+    pl0   [nand2 A0_N A1_N PL_N0 1.0 1.0] \
+    pl1   [nand2 A0   A1_N PL_N1 1.0 1.0] \
+    pl2   [nand2 A0_N A1   PL_N2 1.0 1.0] \
+    pl3   [nand2 A0   A1   PL_N3 1.0 1.0] \
+    inv2  [inverter A2 A2_N 0.42 0.84] \
+    inv3  [inverter A3 A3_N 0.42 0.84] \
+    ph0   [nand2 A2_N A3_N PH_N0 1.0 1.0] \
+    ph1   [nand2 A2   A3_N PH_N1 1.0 1.0] \
+    ph2   [nand2 A2_N A3   PH_N2 1.0 1.0] \
+    ph3   [nand2 A2   A3   PH_N3 1.0 1.0] \
 ]]
 rails predecode $left $predecode_right
 

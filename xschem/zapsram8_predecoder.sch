@@ -6,53 +6,53 @@ S {}
 E {}
 T {zapsram8_predecoder: two 2-to-4 predecoders, active low} 0 -480 0 0 0.5 0.5 {}
 T {Each output drives four row slices and its spine, about 65 um of metal 2 that extracts at 17 to 22 fF} 0 -440 0 0 0.25 0.25 {}
-T {Sized against the present decoder. With 16 row slices an address settles to its select in 0.80 ns at ss, against 0.82 ns} 0 -420 0 0 0.25 0.25 {}
+T {Sized for switching energy, since the low phase leaves time. With 16 row slices an address settles to its select in 1.21 ns at ss} 0 -420 0 0 0.25 0.25 {}
 T {Every pull-up is pfet_01v8_hvt, because in standby one NAND of each half and each inverter of a high bit hold theirs off} 0 -400 0 0 0.25 0.25 {}
 T {PL_Nn is low when A1 A0 = n, PH_Nn when A3 A2 = n} 0 -380 0 0 0.25 0.25 {}
 T {input inverters, A0 and A1} 40 -150 0 0 0.3 0.3 {}
-T {2 hvt, twice the nfet} 350 28 0 0 0.2 0.2 {layer=8}
-T {1: its load is two NAND inputs of 2 um} 350 158 0 0 0.2 0.2 {layer=8}
-T {2 hvt, twice the nfet} 350 448 0 0 0.2 0.2 {layer=8}
-T {1: its load is two NAND inputs of 2 um} 350 578 0 0 0.2 0.2 {layer=8}
+T {0.84 hvt, twice the nfet} 350 28 0 0 0.2 0.2 {layer=8}
+T {0.42: its load is two NAND inputs of 1 um} 350 158 0 0 0.2 0.2 {layer=8}
+T {0.84 hvt, twice the nfet} 350 448 0 0 0.2 0.2 {layer=8}
+T {0.42: its load is two NAND inputs of 1 um} 350 578 0 0 0.2 0.2 {layer=8}
 T {input inverters, A2 and A3} 40 2010 0 0 0.3 0.3 {}
-T {2 hvt, twice the nfet} 350 2188 0 0 0.2 0.2 {layer=8}
-T {1: its load is two NAND inputs of 2 um} 350 2318 0 0 0.2 0.2 {layer=8}
-T {2 hvt, twice the nfet} 350 2608 0 0 0.2 0.2 {layer=8}
-T {1: its load is two NAND inputs of 2 um} 350 2738 0 0 0.2 0.2 {layer=8}
+T {0.84 hvt, twice the nfet} 350 2188 0 0 0.2 0.2 {layer=8}
+T {0.42: its load is two NAND inputs of 1 um} 350 2318 0 0 0.2 0.2 {layer=8}
+T {0.84 hvt, twice the nfet} 350 2608 0 0 0.2 0.2 {layer=8}
+T {0.42: its load is two NAND inputs of 1 um} 350 2738 0 0 0.2 0.2 {layer=8}
 T {predecoder A1 A0, active low} 780 250 0 0 0.3 0.3 {}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 428 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 428 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 558 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 658 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 428 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 428 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 558 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 658 0 0 0.2 0.2 {layer=8}
 T {predecoder A3 A2, active low} 780 2410 0 0 0.3 0.3 {}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 2588 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 2588 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 2718 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 2818 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 868 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 868 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 998 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 1098 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 3028 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 3028 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 3158 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 3258 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 1308 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 1308 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 1438 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 1538 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 3468 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 3468 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 3598 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 3698 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 1748 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 1748 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 1878 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 1978 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 930 3908 0 0 0.2 0.2 {layer=8}
-T {2 hvt: four NOR inputs and 22 fF of spine} 1190 3908 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 4038 0 0 0.2 0.2 {layer=8}
-T {2: two in series pull like 1} 1190 4138 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 2588 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 2588 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 2718 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 2818 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 868 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 868 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 998 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 1098 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 3028 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 3028 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 3158 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 3258 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 1308 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 1308 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 1438 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 1538 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 3468 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 3468 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 3598 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 3698 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 1748 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 1748 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 1878 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 1978 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 930 3908 0 0 0.2 0.2 {layer=8}
+T {1 hvt: four NOR inputs and 22 fF of spine} 1190 3908 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 4038 0 0 0.2 0.2 {layer=8}
+T {1: two in series pull like 0.5} 1190 4138 0 0 0.2 0.2 {layer=8}
 N 200 60 260 60 {}
 N 260 0 260 60 {}
 N 260 0 300 0 {}
@@ -323,126 +323,126 @@ C {devices/opin.sym} 1280 3500 0 0 {name=p11 lab=PH_N2}
 C {devices/opin.sym} 1280 3940 0 0 {name=p12 lab=PH_N3}
 C {devices/iopin.sym} 280 -70 0 1 {name=p13 lab=VDD}
 C {devices/iopin.sym} 280 200 0 1 {name=p14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 0 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 130 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 130 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 130 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 420 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 420 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 420 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 550 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 550 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 550 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 350 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 620 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 2160 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 2160 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 2160 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2290 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2290 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 2290 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 2090 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 2360 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 2580 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 2580 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 2580 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2710 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2710 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 2710 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 2510 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 2780 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 400 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 400 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 400 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 400 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 400 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 530 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 530 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 530 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 630 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 630 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 630 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 580 0 0 {name=l19 sig_type=std_logic lab=stack_1}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 700 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 400 0 0 {name=l23 sig_type=std_logic lab=A0_N}
 C {devices/lab_wire.sym} 780 630 0 0 {name=l24 sig_type=std_logic lab=A1_N}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 2560 0 0 {name=M13 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 2560 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 2560 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 2560 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 2560 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 2560 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 2690 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 2690 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 2690 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 2790 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 2790 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 2790 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 2740 0 0 {name=l29 sig_type=std_logic lab=stack_2}
 C {devices/lab_pin.sym} 860 2490 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 2860 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 2560 0 0 {name=l33 sig_type=std_logic lab=A2_N}
 C {devices/lab_wire.sym} 780 2790 0 0 {name=l34 sig_type=std_logic lab=A3_N}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 840 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 840 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 840 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 840 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 840 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 840 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 970 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 970 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 970 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1070 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1070 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1070 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 1020 0 0 {name=l39 sig_type=std_logic lab=stack_3}
 C {devices/lab_pin.sym} 860 770 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 1140 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 840 0 0 {name=l43 sig_type=std_logic lab=A0}
 C {devices/lab_wire.sym} 780 1070 0 0 {name=l44 sig_type=std_logic lab=A1_N}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 3000 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 3000 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 3000 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 3000 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 3000 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3000 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3130 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3130 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3130 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3230 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3230 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3230 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 3180 0 0 {name=l49 sig_type=std_logic lab=stack_4}
 C {devices/lab_pin.sym} 860 2930 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 3300 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 3000 0 0 {name=l53 sig_type=std_logic lab=A2}
 C {devices/lab_wire.sym} 780 3230 0 0 {name=l54 sig_type=std_logic lab=A3_N}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1280 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1280 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 1280 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 1280 0 0 {name=M26 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 1280 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1280 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1410 0 0 {name=M27 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1410 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1410 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1510 0 0 {name=M28 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1510 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1510 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 1460 0 0 {name=l59 sig_type=std_logic lab=stack_5}
 C {devices/lab_pin.sym} 860 1210 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 1580 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 1280 0 0 {name=l63 sig_type=std_logic lab=A0_N}
 C {devices/lab_wire.sym} 780 1510 0 0 {name=l64 sig_type=std_logic lab=A1}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 3440 0 0 {name=M29 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 3440 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 3440 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 3440 0 0 {name=M30 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 3440 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3440 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3570 0 0 {name=M31 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3570 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3570 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3670 0 0 {name=M32 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3670 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3670 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 3620 0 0 {name=l69 sig_type=std_logic lab=stack_6}
 C {devices/lab_pin.sym} 860 3370 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 3740 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 3440 0 0 {name=l73 sig_type=std_logic lab=A2_N}
 C {devices/lab_wire.sym} 780 3670 0 0 {name=l74 sig_type=std_logic lab=A3}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1720 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1720 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 1720 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 1720 0 0 {name=M34 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 1720 0 0 {name=M34 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1720 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1850 0 0 {name=M35 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1850 0 0 {name=M35 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1850 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1950 0 0 {name=M36 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1950 0 0 {name=M36 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1950 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 1900 0 0 {name=l79 sig_type=std_logic lab=stack_7}
 C {devices/lab_pin.sym} 860 1650 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 2020 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 780 1720 0 0 {name=l83 sig_type=std_logic lab=A0}
 C {devices/lab_wire.sym} 780 1950 0 0 {name=l84 sig_type=std_logic lab=A1}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 3880 0 0 {name=M37 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 3880 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 3880 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 3880 0 0 {name=M38 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 3880 0 0 {name=M38 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3880 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 4010 0 0 {name=M39 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 4010 0 0 {name=M39 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 4010 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 4110 0 0 {name=M40 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 4110 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 4110 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 4060 0 0 {name=l89 sig_type=std_logic lab=stack_8}
 C {devices/lab_pin.sym} 860 3810 0 0 {name=l90 sig_type=std_logic lab=VDD}
