@@ -75,8 +75,7 @@ xcore pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5
 
 .meas tran e_read_pj param='max(e_read_14_1_pj, e_read_0_15_pj)'
 
-* Q of every read, for the read-back score. ngspice -b runs the netlist's
-* analysis again after a control block unless the block quits.
+* Q of every read, for the read-back score
 .control
   run
   set wr_singlescale
