@@ -134,5 +134,4 @@ cra3      ra3      0 15f
   let margin_race_deselect_mv = $deselect
   let margin_race_overlap_mv  = $overlap
   print margin_race_deselect_mv margin_race_overlap_mv
-  quit
 .endc

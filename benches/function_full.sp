@@ -27,5 +27,4 @@ vddio vddio 0 {vdd}
   set wr_vecnames
   wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xmacro.xcore.pre_n_i)
-  quit
 .endc

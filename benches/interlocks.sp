@@ -106,5 +106,4 @@ cra3      ra3      0 15f
   print margin_read_wordline_ns margin_precharge_after_idle_ns margin_write_wordline_ns
   print margin_bitline_release_ns margin_park_after_idle_ns margin_park_overlap_ns
   print margin_address_hold_ns margin_deselect_mv margin_reset_mv
-  quit
 .endc

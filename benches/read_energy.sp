@@ -75,7 +75,8 @@ xcore pre_n park rwl_en sae wwl_en wde addr0 addr1 addr2 addr3 d0 d1 d2 d3 d4 d5
 
 .meas tran e_read_pj param='max(e_read_14_1_pj, e_read_0_15_pj)'
 
-* Q of every read, for the read-back score
+* Q of every read, for the read-back score. ngspice -b runs the deck's
+* .meas lines again in a second run unless the control block quits.
 .control
   run
   set wr_singlescale

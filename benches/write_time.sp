@@ -49,5 +49,4 @@ vddio vddio 0 {vdd}
   else
     echo "write_time.sp: the unchanged write took its high node below 80% of VDD, so no t_write_ns"
   end
-  quit
 .endc

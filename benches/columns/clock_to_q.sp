@@ -128,6 +128,5 @@ xcolumns rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl
   else
     echo "clock_to_q.sp: a column read the wrong value or Q moved before SAE fell, so no t_clock_to_q_ns"
   end
-  quit
 .endc
 .end

@@ -95,6 +95,5 @@ xcolumns vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl_r
   else
     echo "done_to_sae.sp: SAE_I or the replica wordline was not up before DETECT, DONE did not rise or SAE fell first, so no t_done_to_sae_ns"
   end
-  quit
 .endc
 .end

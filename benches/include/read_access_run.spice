@@ -22,5 +22,4 @@ vddio vddio 0 {vdd}
   set wr_singlescale
   set wr_vecnames
   wrdata access.txt v(clk) v(q15) v(xmacro.rwl_en) v(xmacro.xcore.rwl15) v(xmacro.xcore.rbl15) v(xmacro.xcore.sae_i)
-  quit
 .endc

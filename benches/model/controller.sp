@@ -95,5 +95,4 @@ xdetect 0 detect vcore 0 zapsram8_replica_sense
   print ctrl_read_ns ctrl_sense_ns ctrl_pre_ns ctrl_clear_ns ctrl_sense_clear_ns
   print ctrl_write_ns ctrl_wde_ns ctrl_write_clear_ns
   print charge_ctrl_read_pc charge_ctrl_write_pc charge_ctrl_idle_pc
-  quit
 .endc

@@ -190,5 +190,4 @@ iprobe_r   xcore.rbl_r 0 pwl(0 0 2.5n 0 2.51n {i_probe} 4.5n {i_probe} 4.51n 0)
   print precharge_wordline_ns precharge_replica_ns
   print write_wordline_ns write_ns write_done_ns write_done_fall_ns idle_rise_write_ns
   print charge_read_ones_pc charge_write_pc charge_read_zeros_pc
-  quit
 .endc

@@ -86,5 +86,4 @@ xcontroller 0 vhigh vhigh rst_n 0 0 0 0 0 vhigh pre_n park rwl_en sae wwl_en wde
   echo "figures"
   print leak_cell_one_na leak_cell_zero_na leak_precharge_na leak_sense_na leak_write_na
   print leak_row_on_na leak_row_off_na leak_decoder_na leak_core_ctrl_na leak_controller_na
-  quit
 .endc

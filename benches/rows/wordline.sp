@@ -105,6 +105,5 @@ xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
   else
     echo "wordline.sp: an unselected wordline rose or row 0 stayed low, so no t_rwl_ns"
   end
-  quit
 .endc
 .end
