@@ -46,19 +46,16 @@ core.
       D[15:0]                                    Q[15:0]
 
 Every figure below names the run that made it and whether it comes from
-the real-number model, the schematic or the extracted array. "CI run"
-means the `signoff run signoff/zapsram8.toml` that `.ci/run` ran on a fresh
-clone of main at commit b2f18c8 on 2026-12-24, which signed off before the
-row and column slices were drawn. Sections 4 to 8 and 11 give that run's
-figures. Sections 9, 10 and 12 give those of the `.ci/run` on commit
-4a6b1dc on 2026-12-25, which signed off every configuration with the
-slices drawn, and where read access at ss is about 0.5 ns longer and read
-energy 0.6 pJ higher. In that run every macro bench simulates
-the array and the row and column slices extracted from their layouts
-(capacitance only), with core_ctrl and the predecoders as schematics with
-junction areas and 15 fF estimates on the spines that run through the
-corner, and the controller as its synthesised netlist over the kit cells'
-transistors.
+the real-number model, the schematic or extracted layouts. "CI run" means
+the `.ci/run` on a fresh clone of main at commit 190a91a on 2026-12-26.
+In that run every macro bench simulates the array and the row and column
+slices extracted from their layouts (capacitance only), with core_ctrl
+and the predecoders as schematics with junction areas and 15 fF
+estimates on the spines that run through the corner, and the controller
+as its synthesised netlist over the kit cells' transistors. Sections 4,
+5, 9, 10 and 12 give that run's figures. Sections 6 to 8 and 11 give
+those of the CI run on commit b2f18c8 on 2026-12-24, before the row and
+column slices were drawn, and of `make curves` where they say so.
 
 2. Pins
 -------
@@ -131,43 +128,46 @@ after the access time, and holds until the next read.
 The timing parameters are given in the table below. Read access runs from
 CLK at 50% to Q within 10% of its final level, the slower of a read of 1
 after 0 and of 0 after 1, with row 15 and column 15, the farthest cell.
-The cycle is the slower of a read and a write, T = max(T_read, T_write), as
-in Eq. (5) of "SRAM Devices and Circuits Optimization toward Energy
-Efficiency in Multi-Vth CMOS", where each runs from CLK to idle, the point
-at which the macro can start the next access.
+The model sets the cycle by the slower of a read and a write, T =
+max(T_read, T_write), as in Eq. (5) of "SRAM Devices and Circuits
+Optimization toward Energy Efficiency in Multi-Vth CMOS", where each runs
+from CLK to idle, the point at which the macro can start the next access.
+The T rows are the model's, and the transistor macro takes longer from
+CLK to idle at every corner, so they are not the macro's cycle.
 
-============================== ======= ======= ======= ======= ======= ========================
+============================== ======= ======= ======= ======= ======= ===============================
 Parameter                      tt      ss      ff      sf      fs      Source
-============================== ======= ======= ======= ======= ======= ========================
-t_access, CLK to Q (ns)        2.334   4.724   1.885   4.084   3.376   extracted array
-t_access, model (ns)           2.296   4.607   1.834   3.973   3.321   model
-t_write, WWL to flip (ns)      0.117   0.281   0.084   0.209   0.207   extracted array
-T_read, CLK to idle (ns)       2.23    4.56    1.74    3.98    3.19    model
-T_write, CLK to idle (ns)      2.89    5.10    2.39    5.75    4.13    model
-T = max(T_read, T_write) (ns)  2.89    5.10    2.39    5.75    4.13    model
-t_setup, A, WEN, D (ns)        8.0     8.0     8.0     8.0     8.0     tested, extracted array
-t_setup, CEN after deselect    2.5     2.5     2.5     2.5     2.5     tested, extracted array
-t_hold (ns)                    2.0     2.0     2.0     2.0     2.0     tested, extracted array
-t_high, least (ns)             1.0     1.0     1.0     1.0     1.0     tested, extracted array
-t_low, least (ns)              6.0     4.0     6.0     6.0     6.0     tested, extracted array
-============================== ======= ======= ======= ======= ======= ========================
+============================== ======= ======= ======= ======= ======= ===============================
+t_access, CLK to Q (ns)        2.534   5.241   2.047   4.399   3.776   extracted array, slices
+t_access, model (ns)           2.497   5.101   2.010   4.297   3.700   model
+t_write, WWL to flip (ns)      0.115   0.276   0.081   0.207   0.204   extracted array, slices
+T_read, model (ns)             2.47    5.06    1.93    4.30    3.63    model
+T_write, model (ns)            3.03    5.48    2.55    6.13    4.31    model
+T, model (ns)                  3.03    5.48    2.55    6.13    4.31    model
+t_setup, A, WEN, D (ns)        8.0     8.0     8.0     8.0     8.0     tested, extracted array, slices
+t_setup, CEN after deselect    2.5     2.5     2.5     2.5     2.5     tested, extracted array, slices
+t_hold (ns)                    2.0     2.0     2.0     2.0     2.0     tested, extracted array, slices
+t_high, least (ns)             1.0     1.0     1.0     1.0     1.0     tested, extracted array, slices
+t_low, least (ns)              6.0     4.0     6.0     6.0     6.0     tested, extracted array, slices
+============================== ======= ======= ======= ======= ======= ===============================
 
-The model's error in read access against the transistors is 1.6% at tt,
-2.5% at ss, 2.7% at ff, 2.7% at sf and 1.6% at fs, within the limit of 15%.
-The least low phase is 6 ns in every bench's 10 ns period, and 4 ns in
-read_access_long at ss, with an 8 ns high phase in a 12 ns period. The cycle figures give the time that an access
-occupies the macro, and every bench ran at a 10 ns period.
+The model's error in read access against the transistors is 1.5% at tt,
+2.7% at ss, 1.8% at ff, 2.3% at sf and 2.0% at fs (CI run), within the
+limit of 15%. The least low phase is 6 ns in every bench's 10 ns period,
+and 4 ns in read_access_long at ss, with an 8 ns high phase in a 12 ns
+period. Every sign-off bench ran at a 10 ns period or longer.
 
 The shortest clock period at which function_period read back every bit
 is given below for each corner, found in steps of 0.5 ns with high and
 low phases of half the period (`make periods` on commit 1776ebc, array
 and slices extracted, core_ctrl and the predecoders as schematics, the
-controller as its synthesised netlist, no mismatch). function_period
-writes and reads rows 15 and 0 back to back and reads after a deselected
-cycle, 80 bits in all, with inputs launched 2.0 ns after each rising
-edge, so A, WEN and D met a setup of the period less 2.0 ns, 1.0 ns at
-ff. At a period 0.5 ns shorter, every corner lost bits in the design
-runs of the search.
+controller as its synthesised netlist, no mismatch). The same periods
+read back every bit again with the present predecoder (`make periods` on
+commit 34ee1b6). function_period reads and writes rows 15 and 0 and reads
+after a deselected cycle, 80 bits in all, with inputs launched 2.0 ns
+after each rising edge, so A, WEN and D met a setup of the period less
+2.0 ns, 1.0 ns at ff. At a period 0.5 ns shorter, every corner lost bits
+in the design runs of the search on commit 1776ebc.
 
 ============================== ======= ======= ======= ======= =======
 Parameter                      tt      ss      ff      sf      fs
@@ -178,6 +178,11 @@ Bits read back, of 80          80      80      80      80      80
 Bits at 0.5 ns shorter, of 80  56      70      56      64      40
 ============================== ======= ======= ======= ======= =======
 
+function_period never writes straight after a write. At these periods a
+write straight after another write failed at tt, ss and sf, where the
+second write stored the first write's data. The periods therefore hold
+only for sequences in which no write follows a write.
+
 Inputs were launched 2.0 ns after each rising edge in every sign-off bench, so
 t_setup was tested at 8.0 ns for A, WEN and D, and t_hold at 2.0 ns; a
 read with a 1.0 ns high phase whose inputs moved 0.5 ns after its edge
@@ -185,7 +190,7 @@ read with a 1.0 ns high phase whose inputs moved 0.5 ns after its edge
 needs CEN low at least 2.5 ns before its edge, so that the parked bitlines
 are precharged; the wake read of function_corners tests exactly that. The
 read is self-timed, so the access does not follow the high phase: at ss it
-was 4.7236 ns with the 4 ns high phase and 4.7239 ns with an 8 ns one in
+was 5.2410 ns with the 4 ns high phase and 5.2425 ns with an 8 ns one in
 the CI run. The controller's own timing after the stock OpenROAD flow on
 sky130hd, with done and idle at their arrival times from block runs at ss
 and ff and a 5% derate, is in section 9.
@@ -196,33 +201,36 @@ and ff and a 5% derate, is in section 9.
 Energy per access is switching plus leakage, E = E_switching +
 E_leakage, as in Eq. (1) of "SRAM Devices and Circuits Optimization toward
 Energy Efficiency in Multi-Vth CMOS", with E_leakage = VDD I_standby T over
-the cycle T of section 4.2. The model takes the switching charge of each
-domain from block runs at the corner: a read of a word whose 16 bitlines
-all discharge, a read of zeros and a write, and the controller's charge in
-a read and a write. The table below gives the model's figures from the CI
-run's model bench.
+the model's cycle T of section 4.2. The model takes the switching charge
+of each domain from block runs at the corner: a read of a word whose 16
+bitlines all discharge, a read of zeros and a write, and the controller's
+charge in a read and a write. The table below gives the model's figures
+from the model bench of the CI run.
 
 ========= ============= ============== ============= ==============
-Corner    Read (pJ)     Write (pJ)     Leakage (pJ)  Cycle T (ns)
+Corner    Read (pJ)     Write (pJ)     Leakage (pJ)  Model T (ns)
 ========= ============= ============== ============= ==============
-tt        5.06          4.07           0.00002       2.89
-ss        3.32          2.68           0.00008       5.10
-ff        6.34          5.31           0.00012       2.39
-sf        3.24          2.61           0.00002       5.75
-fs        3.62          2.87           0.00007       4.13
+tt        5.31          4.49           0.00002       3.03
+ss        3.55          2.98           0.00008       5.48
+ff        6.69          6.09           0.00012       2.55
+sf        3.49          2.91           0.00002       6.13
+fs        3.78          3.17           0.00006       4.31
 ========= ============= ============== ============= ==============
 
 Read and write include the leakage column, which is the same for both
-because the cycle is the write's at every corner. The read's figure is
-for a word whose 16 bitlines all discharge. Each bitline that stays high
-saves one sixteenth of the difference between a read of ones and a read
-of zeros.
+because the model's cycle is its write's at every corner. The read's
+figure is for a word whose 16 bitlines all discharge. Each bitline that
+stays high saves one sixteenth of the difference between a read of ones
+and a read of zeros.
 
 The leakage share is about 10^-5 of the total at every corner, because the
 standby current is tens of nA and the cycle a few ns. The transistor bench
-read_energy, a word that discharges every bitline read after its inverse
-on the whole macro, gave 5.33 pJ at tt in the CI run against the
-limit of 6 pJ.
+read_energy reads a word that discharges every bitline after its inverse
+at an address that differs in every bit, rows 14 then 1 and rows 0 then
+15, and takes the worse read. It gave 6.28 pJ at tt in the CI run,
+against the limit of 6 pJ, which the macro misses (design note 1.21).
+The same read after a step of A0 alone took 5.91 pJ in the CI run on
+commit 4a6b1dc, with the predecoder sized before.
 
 6. Standby and idle current
 ---------------------------
@@ -237,12 +245,14 @@ read bitlines precharged and is held to the same limit. A clock stopped
 high after a read parks the bitlines, because the controller keeps
 precharge off for the rest of a high phase in which a read ran.
 
-The worst stop in the CI run was the clock stopped high after a read
-with all ones stored, 55.2 nA at ff, 1.98 V, 85 C, against the limit of
-1.5 uA and the stretch goal of 0.5 uA (extracted array). That stop is the
-idle state, so the read stacks of stored ones leak onto the precharged
-bitlines. The deselected stops drew 25.4 to 33.2 nA. The worst stop splits
-over the blocks as below.
+The worst stop in the CI run on b2f18c8 was the clock stopped high after
+a read with all ones stored, 55.2 nA at ff, 1.98 V, 85 C, against the
+limit of 1.5 uA and the stretch goal of 0.5 uA (extracted array). That
+stop is the idle state, so the read stacks of stored ones leak onto the
+precharged bitlines. The deselected stops drew 25.4 to 33.2 nA. The worst
+stop splits over the blocks as below. On the drawn slices the CI run gave
+a worst stop of 55.2 nA as well, with the clock stopped low after a read
+(section 12).
 
 ================================================= ==========
 Block                                             Current (nA)
@@ -274,7 +284,7 @@ of the butterfly, with both transfer curves from the same cell instance,
 the access devices off and the bitlines at their standby levels. Over 40
 fixed-seed mismatch samples at 1.5 V the smallest mean less four sigma was
 350.8 mV, at sf and -40 C, against the limit of 150 mV (schematic,
-CI run).
+CI run on b2f18c8).
 
 The butterfly below is the nominal cell at sf, 1.5 V, -40 C, whose margin
 is 494.5 mV (schematic, `make curves` on the sources of commit cb96cb4).
@@ -307,15 +317,15 @@ The controller is rtl/zapsram8_ctrl.sv, synthesised onto
 sky130_fd_sc_hd. The stock OpenROAD flow places and routes the netlist
 that every bench simulates, with no port buffer, clock tree, repair,
 antenna diode or decap added, on a die of 14.26 um by 40.80 um. Its
-figures from the run on commit 4a6b1dc are given below.
+figures from the CI run are given below.
 
 ============================================ ========== ==========
-Figure                                       Limit      4a6b1dc
+Figure                                       Limit      CI run
 ============================================ ========== ==========
 ctrl_bench failed checks, 2,202 cycles       0          0
 ctrl_reset unknown outputs                   0          0
 Routing violations after the stock flow      0          0
-Worst setup slack, slow and fast (ns)        at least 0 0.695
+Worst setup slack, slow and fast (ns)        at least 0 0.700
 Worst hold slack, slow and fast (ns)         at least 0 0.258
 Instances changed by the flow                0          0
 done arrival, ss and ff (ns)                            4.10, 1.59
@@ -365,7 +375,7 @@ place, and the seventeen with their supply straps cover 43.82 um by
 30.79 um. SAE, WDE and DETECT run across the slices in metal 3. Each
 slice block is clean in both DRC decks and LVS-matched to its typed-out
 netlist of xschem blocks, with the drawn array as its load
-(signoff/rows.toml and signoff/columns.toml, run on 4a6b1dc). The array with both
+(signoff/rows.toml and signoff/columns.toml, CI run). The array with both
 slices placed by Magic as the core places them was clean in the kit's
 KLayout deck and in Magic's full rules.
 
@@ -375,9 +385,13 @@ KLayout deck and in Magic's full rules.
 
 The corner holds the two predecoders and core_ctrl, 21.30 um by 42.11 um,
 below the row slices and left of the column slices. Its done-to-SAE_I
-delay with the drawn column slices as its load is 0.28, 0.55 and 0.23 ns at tt, ss and
-ff, against 0.6 ns at ss (signoff/corner.toml, run on 4a6b1dc). The corner with
-the array and both slices was clean in both DRC decks. The macro is not
+delay with the drawn column slices as its load is 0.28, 0.55 and 0.23 ns
+at tt, ss and ff, against 0.6 ns at ss (signoff/corner.toml, CI run). Its
+predecoders are sized for switching energy, and an address settles to its
+row select in 1.21 ns at ss in the block check of benches/blocks. The
+corner with
+the array and both slices was clean in both DRC decks, in a check that
+ran before the predecoder's devices were narrowed. The macro is not
 assembled yet, so there is no LEF, and the macro's benches still hold
 core_ctrl and the predecoders as schematics.
 
@@ -386,46 +400,48 @@ core_ctrl and the predecoders as schematics.
 11. Multi-threshold read buffer
 -------------------------------
 
-The nfet_01v8_lvt read buffer left write time, not read-bitline leakage,
-as the limit. With the buffer in low threshold, the self-timed read ends
-before the self-timed write at every corner, so the write sets the cycle
-T of Eq. (5) of "SRAM Devices and Circuits Optimization toward Energy
-Efficiency in Multi-Vth CMOS": T_write exceeds T_read by 0.66 ns at tt,
-0.54 ns at ss, 0.65 ns at ff, 1.78 ns at sf and 0.94 ns at fs (model, CI
-run). The cell itself flips within 0.28 ns at ss (extracted array,
+Read-bitline leakage is not the limit that the nfet_01v8_lvt read buffer
+leaves. On the transistor macro the self-timed write ends after the
+self-timed read at tt, ff, sf and fs, so the write sets the cycle T of
+Eq. (5) of "SRAM Devices and Circuits Optimization toward Energy
+Efficiency in Multi-Vth CMOS" there, and at ss the read ends later and
+sets it. The cell itself flips within 0.28 ns at ss (extracted array,
 against the 4 ns limit), but the write waits for the far write driver and
 ends after a write replica delay sized for the slowest write under
-mismatch, and those set T_write.
+mismatch, and those set the write's length.
 
 Read-bitline leakage is far from its limits. Droop with fifteen leaking
 cells is 1.42% of VDD at ff, 1.98 V, 85 C against 30%, the bitlines are
 parked in standby so the read stacks draw nothing there, and the idle
 state's 55.2 nA, of which the precharge row with the read stacks of ones
-takes 28.0 nA, is 3.7% of the 1.5 uA limit (extracted array, CI run).
+takes 28.0 nA, is 3.7% of the 1.5 uA limit (extracted array, CI run on
+b2f18c8).
 
 12. Figures on the drawn slices
 -------------------------------
 
 The table below gives the figures measured with the array and the row and
-column slices extracted, capacitance only, in the `.ci/run` on commit
-4a6b1dc, which ended in SIGNOFF PASS on every configuration.
+column slices extracted, capacitance only, in the CI run, which ended in
+SIGNOFF PASS on every block configuration and in SIGNOFF OPEN on the
+macro's, where read_energy misses its limit and stands in signoff/pending.
 
 ============================================ ========== ========== ======================
 Figure                                       Limit      Value      Run
 ============================================ ========== ========== ======================
-Read access at ss, 4 ns high phase (ns)      at most 8  5.24       4a6b1dc
-Read access at ss, 8 ns high phase (ns)      at most 8  5.24       4a6b1dc
-Read energy at tt (pJ)                       at most 6  5.91       4a6b1dc
-Standby current at ff, 1.98 V, 85 C (nA)     1,500      55.6       4a6b1dc
-Row slice, RWL_EN to RWL15 at ss (ns)        0.6        0.30       4a6b1dc, rows
-Column slice, SAE to Q at 90% at ss (ns)     0.8        0.73       4a6b1dc, columns
-Corner, DETECT to SAE_I at ss (ns)           0.6        0.55       4a6b1dc, corner
-Least read margin, 30 samples (ns)           at least 0 0.154      4a6b1dc
+Read access at ss, 4 ns high phase (ns)      at most 8  5.24       CI
+Read access at ss, 8 ns high phase (ns)      at most 8  5.24       CI
+Read energy at tt (pJ), missed               at most 6  6.28       CI
+Standby current at ff, 1.98 V, 85 C (nA)     1,500      55.2       CI
+Row slice, RWL_EN to RWL15 at ss (ns)        0.6        0.30       CI, rows
+Column slice, SAE to Q at 90% at ss (ns)     0.8        0.73       CI, columns
+Corner, DETECT to SAE_I at ss (ns)           0.6        0.55       CI, corner
+Least read margin, 30 samples (ns)           at least 0 0.154      CI
 ============================================ ========== ========== ======================
 
-Read energy splits over the blocks' supplies into 0.52 pJ in the
-controller, 1.61 pJ in core_ctrl, 0.27 pJ in the predecoders and row
-slices, 1.49 pJ in the precharge row and 2.02 pJ in the column slices with
-the 16 Q loads. After a read that ends in the high phase, the bitlines park
-until CLK falls and precharge starts in the low phase, so the low phase
-must hold the precharge of a parked bitline, 1.0 ns at ss.
+The worse read of read_energy splits over the blocks' supplies into
+0.60 pJ in the controller, 1.78 pJ in core_ctrl, 0.43 pJ in the
+predecoders and row slices, 1.49 pJ in the precharge row and 1.98 pJ in
+the column slices with the 16 Q loads. After a read that ends in the high
+phase, the bitlines park until CLK falls and precharge starts in the low
+phase, so the low phase must hold the precharge of a parked bitline,
+1.0 ns at ss.

@@ -169,6 +169,38 @@ zapsram8 design notes
    deselect race at ff, 1.5 V. The macro's benches keep the schematic
    corner until a read saves about 0.3 pJ elsewhere.
 
+1.21 Read energy over its limit when every address bit changes
+   read_energy once read its ones word at row 0 after zeros at row 1, so
+   A0 alone moved. After a row whose address differs in every bit, the
+   same read took 6.428 pJ (row 1 after row 14) and 6.206 pJ (row 15
+   after row 0) at tt against the limit of 6 pJ (``signoff sim`` on
+   commit 901f686). A copy of the deck that held the address through the
+   measured cycle gave 5.63 pJ, so the step to the next address cost
+   0.80 pJ: 0.31 pJ in core_ctrl's address outputs, each with its 15 fF
+   wire estimate and the predecoder's inputs, 0.30 pJ in the predecoded
+   lines, 0.11 pJ in the controller's address latches and 0.09 pJ in the
+   predecoder's inverters, the row slices' NOR2 gates and core_ctrl's
+   latches, from a copy with one supply source for each driver.
+   Three attempts were recorded. The first, taken, sized the predecoder
+   for energy, with input inverters of 0.84/0.42 and NAND2s of 1/1 um in
+   place of 2/1 and 2/2, for 6.275 pJ (commit 34ee1b6). Its select now
+   settles in 1.21 ns at ss, from 0.80 ns, and `make periods` still read
+   80 of 80 bits at each corner's period. The second, in a copy of the
+   extracted netlists, also took the row slices' NOR2 inputs to 0.84/0.42,
+   the precharge pfets to 1.0 um, the sense header to 0.42 um and the
+   SAE_B inverter's pfet to 0.63 um, for 6.159 pJ. The third added a
+   sense and replica input nfet of 0.42/0.35 in place of 0.8/0.5, whose
+   trip point stayed within 0.458 to 0.588 of VDD at the five corners in
+   a DC sweep, with predecoder inverters of 0.42 and NAND2s of 0.84 um,
+   for 6.027 pJ. A 0.42/0.26 nfet took the trip point to 0.447 of VDD at
+   sf. Without the controller's address latches a copy saved 0.21 pJ,
+   but the decoder would then follow A until core_ctrl's hold closes,
+   about 1 ns after CLK at ss, which the 0.5 ns hold of the benches'
+   short read would break. Holding park off saved 0.14 pJ in a copy, but
+   a clock stopped high after a read would then leave the bitlines
+   floating. Only the first attempt was taken, and read_energy stays in
+   signoff/pending.
+
 2. Controller
 -------------
 
@@ -395,6 +427,13 @@ zapsram8 design notes
    and was stopped. It moved t_write from 0.115 to 0.129 ns, so it was not
    taken. The lighter interlock bench, with
    each ordering and only the blocks it needs, is not built.
+
+3.16 Read energy measures voided by a second run
+   With a control block to write Q for the read-back score, read_energy
+   ran its transient twice under ngspice -b, which evaluates a deck's
+   .meas lines in a second run after the control block ends, and the
+   second run's energy measures failed. The control block now ends with
+   quit. The other benches hold no .meas lines and run once.
 
 4. Layout
 ---------

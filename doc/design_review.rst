@@ -268,8 +268,9 @@ those of the sign-off run given in the README's results table.
 The signed-off macro was reviewed from its netlists and waveforms, and
 the plan beyond the specification by reading, which gave R23 to R32.
 R29 is fixed with the corner. R26 to R28, R30 and R32 belong to the
-whole macro and the retention mode, and are open. The figures named here
-are those of the sign-off run given in the README's results table.
+whole macro and the retention mode, and are open. C4 and C5 came later
+from runs of the built macro. The figures named here are those of the
+sign-off run given in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -321,23 +322,24 @@ are those of the sign-off run given in the README's results table.
      - The block configurations run one after another beside the macro's
        six workers. The lighter interlocks bench is not built (design note
        3.15).
-     - The CI run on 4a6b1dc took 53 min 49 s and 342.7 CPU-minutes,
-       interlocks 76 of them (README). Open, in signoff/pending.
+     - The CI run on 190a91a took 62 min 53 s and 394.4 CPU-minutes,
+       interlocks 88 of them (README). Open, in signoff/pending.
    * - R27
      - The datasheet gives no minimum clock period.
      - Minor
-     - function_period writes and reads back to back at each corner's
+     - function_period reads and writes rows 15 and 0 at each corner's
        period, with half-period phases. The datasheet gives each corner's
-       shortest passing period in steps of 0.5 ns.
-     - `make periods` on commit 1776ebc, a design run on the core with the
-       schematic corner. Not yet a sign-off row on the assembled macro.
-       Partly fixed, in signoff/pending.
+       shortest passing period in steps of 0.5 ns, for sequences in which
+       no write follows a write.
+     - `make periods` on commits 1776ebc and 34ee1b6, a design run on the
+       core with the schematic corner. Not yet a sign-off row on the
+       assembled macro. Partly fixed, in signoff/pending.
    * - R28
      - CI cannot fall to 150 CPU-minutes with whole-macro benches.
      - Serious
      - Not built. The critical-path array of the corner benches is not
        drawn.
-     - 342.7 CPU-minutes in the CI run on 4a6b1dc. Open.
+     - 394.4 CPU-minutes in the CI run on 190a91a. Open.
    * - R29
      - The routed controller would not be the netlist the benches simulate.
      - Serious
@@ -365,3 +367,16 @@ are those of the sign-off run given in the README's results table.
      - Moderate
      - Retention issue.
      - Open.
+   * - C4
+     - read_energy moved A0 alone. A read after a row whose address
+       differs in every bit took 6.43 pJ at tt (design note 1.21).
+     - Serious
+     - Predecoder sized for energy. Three attempts missed 6 pJ (design
+       note 1.21).
+     - read_energy's every-bit steps. Open, in signoff/pending.
+   * - C5
+     - The datasheet's minimum periods and cycle figures claimed more than
+       their runs showed.
+     - Minor
+     - Each claim is narrowed to its run.
+     - Datasheet sections 4.2, 5 and 11. Fixed.

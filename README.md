@@ -53,64 +53,75 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
 operating conditions, timing, energy, standby current, hold margin and
 layout with their curves.
 
-The last full run of `.ci/run` on a fresh clone, at commit 4a6b1dc on
-2026-12-25 with an empty HOME, took 53 min 49 s on 8 cores and ended in
-SIGNOFF PASS on all five configurations: signoff/zapsram8.toml,
+The last full run of `.ci/run` on a fresh clone, at commit 190a91a on
+2026-12-26 with an empty HOME, took 62 min 53 s on 8 cores. It ended in
+SIGNOFF OPEN on signoff/zapsram8.toml, where read_energy, in
+signoff/pending, missed the specification's 6 pJ, and in SIGNOFF PASS on
 signoff/array.toml, signoff/rows.toml, signoff/columns.toml and
-signoff/corner.toml. Its 743 run folders, each one single-threaded
-process, sum to 342.7 CPU-minutes, counted from each folder's command
-file to its log's last write. The largest shares are interlocks (76.0),
-function_full (36.4), model (34.2), function_corners (32.3) and
-write_time (23.0). The controller's flow runs on two threads for about a
-minute within its folder, so the sum is a little short there. The run
-is longer than the 37 minutes of the signed-off run before the slices,
-because the interlock and race benches now hold the extracted slices,
-and stays in signoff/pending (design note 3.15). Every macro bench
-simulates the array and the row and column slices extracted from their
-layouts, capacitance only, with core_ctrl and the predecoders as
-schematics. The figures below come from that run ("CI"). A second run,
-at commit f100663 after `make periods` was added, ended in SIGNOFF PASS
-on all five configurations in 52 min 1 s and 323.1 CPU-minutes, with the
-same least and greatest value of every row. A third, at commit 4ecc002,
-ended in SIGNOFF PASS on all five in 53 min 41 s and 337.2 CPU-minutes.
+signoff/corner.toml. Its 527 run folders that hold a command file, each
+one single-threaded process, sum to 394.4 CPU-minutes, counted from each
+folder's first command file to its last log write. The largest shares
+are interlocks (88.2), function_full (41.7), function_corners (37.2),
+model (37.0) and write_time (26.1). The controller's flow runs on two
+threads for about a minute within its folder, so the sum is a little
+short there. These five shares are 8 to 16% above those of the run on
+commit 4a6b1dc, which took 53 min 49 s and 342.7 CPU-minutes. The run
+is longer than the 37 minutes of the signed-off run before the
+slices and stays in signoff/pending (design note 3.15). Every macro
+bench simulates the array and the row and column slices extracted from
+their layouts, capacitance only, with core_ctrl and the predecoders as
+schematics. The figures below come from that run ("CI"). The commits
+after it drop a quit line that did nothing from the benches other than
+read_energy, and change documents.
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | function_full, and function_low_vdd at 1.35 V (bits) | at least 512 | CI | 512, 512 | | | | |
 | function_corners (bits) | at least 32 | CI | 32 | 32 | 32 | 32 | 32 |
-| read_access (ns) | at most 8 | CI | 2.54 | 5.24 | 2.05 | 4.40 | 3.78 |
+| read_access (ns) | at most 8 | CI | 2.53 | 5.24 | 2.05 | 4.40 | 3.78 |
 | read_access_long_high, 8 ns high phase (ns) | at most 8 | CI | | 5.24 | | | |
 | write_time (ns) | at most 4 | CI | 0.12 | 0.28 | 0.08 | 0.21 | 0.20 |
 | rbl_droop (%) | at most 30 | CI | | | 3.63 | | |
-| model_read_access, model against transistors (%) | at most 15 | CI | 1.47 | 2.62 | 1.81 | 2.27 | 1.97 |
+| model_read_access, model against transistors (%) | at most 15 | CI | 1.46 | 2.67 | 1.79 | 2.31 | 2.02 |
 | ctrl_bench, failed checks | 0 | CI | 0 | | | | |
 | ctrl_reset, unknown outputs | 0 | CI | 0 | | | | |
-| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, at least 0, at least 0 | CI | 0, 0.695 ns, 0.258 ns | | | | |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, at least 0, at least 0 | CI | 0, 0.700 ns, 0.258 ns | | | | |
 | ctrl_netlist_changes, instances the flow changed | 0 | CI | 0 | | | | |
-| standby_leakage (uA, stretch 0.5) | at most 1.5 | CI | | | 0.056 | | |
-| read_energy (pJ) | at most 6 | CI | 5.91 | | | | |
+| standby_leakage (uA, stretch 0.5) | at most 1.5 | CI | | | 0.055 | | |
+| read_energy (pJ), missed and in signoff/pending | at most 6 | CI | 6.28 | | | | |
+| read_energy_reads, bits the read energy bench read back | at least 96 | CI | 96 | | | | |
 | replica_bitline_fall_schematic (ns) | at most 0.8 | CI | 0.25 | 0.43 | 0.20 | 0.28 | 0.42 |
 | row_read_wordline, row slice (ns) | at most 0.6 | CI, signoff/rows.toml | 0.14 | 0.30 | 0.11 | | |
 | column_clock_to_q, column slice (ns) | at most 0.8 | CI, signoff/columns.toml | 0.33 | 0.73 | 0.25 | | |
 | corner_done_to_sae, corner (ns) | at most 0.6 | CI, signoff/corner.toml | 0.28 | 0.55 | 0.23 | | |
 | replica_bitline_fall, array alone (ns) | at most 0.8 | CI, signoff/array.toml | 0.20 | 0.34 | 0.16 | | |
 
-Read energy splits over the blocks' own supplies as below (CI, tt).
+read_energy reads a word that discharges every bitline after its inverse
+at an address that differs in every bit, once as rows 14 then 1 and once
+as rows 0 then 15, each followed by another read, and takes the worse.
+Each read's energy runs from its rising edge to the next one, so it
+holds the step to the next address as well as the precharge. The worse
+read, row 1 after row 14, splits over the blocks' own supplies as below
+(CI, tt). Row 15 after row 0 took 6.11 pJ.
 
 | Block | Read energy (pJ) |
 |---|---|
-| Controller | 0.52 |
-| core_ctrl | 1.61 |
-| Predecoders and row slices | 0.27 |
+| Controller | 0.60 |
+| core_ctrl | 1.78 |
+| Predecoders and row slices | 0.43 |
 | Precharge row | 1.49 |
 | Bitcell array | 0.00 |
-| Column slices, with the 16 Q loads of 10 fF | 2.02 |
-| Total | 5.91 |
+| Column slices, with the 16 Q loads of 10 fF | 1.98 |
+| Total | 6.28 |
 
-The project's target of 4 pJ with the slices drawn is not met and stands
-in signoff/pending with its three attempts (design note 1.17). The
-precharge row restores 17 bitlines of about 26 fF from VSS in every read,
-and the 16 Q loads take 0.52 pJ, so the target needs a new read path.
+The read misses the specification's 6 pJ and stands in signoff/pending
+with three recorded attempts (design note 1.21). The same read with the
+address held through its cycle took 5.63 pJ in a copy of the deck on
+commit 901f686, so the step to the next address, through the
+controller's and core_ctrl's address latches, the address wires and the
+predecoded lines, takes about 0.65 pJ with the present predecoder. The
+project's target of 4 pJ is further off and needs a new read path
+(design note 1.17).
 
 The project's mismatch rows draw fixed-seed samples, and every sample must
 hold. The interlock and deselect race benches hold the extracted row and
@@ -125,15 +136,15 @@ over all samples and where it fell (CI).
 | read_margin_zero, read-0 SO peak, at most 0.3 of VDD | 30 at each corner | 0.006 of VDD | fs |
 | read_margin_data, wrong bits | 30 at each corner | 0 | |
 | write_margin, later flip before DONE | 30 at sf and fs | 1.017 ns | fs |
-| interlocks_read_wordline | 10 at each corner | 0.238 ns | ff |
-| interlocks_precharge_after_idle | 10 at each corner | 0.513 ns | sf |
-| interlocks_write_wordline | 10 at each corner | 0.246 ns | ff |
-| interlocks_bitline_release | 10 at each corner | 0.517 ns | ff |
+| interlocks_read_wordline | 10 at each corner | 0.237 ns | ff |
+| interlocks_precharge_after_idle | 10 at each corner | 0.512 ns | sf |
+| interlocks_write_wordline | 10 at each corner | 0.245 ns | ff |
+| interlocks_bitline_release | 10 at each corner | 0.519 ns | ff |
 | interlocks_park_after_idle | 10 at each corner | 0.283 ns | ff |
 | interlocks_park_overlap | 10 at each corner | 0.068 ns | ff |
-| interlocks_address_hold | 10 at each corner | 0.298 ns | ff |
+| interlocks_address_hold | 10 at each corner | 0.284 ns | ff |
 | interlocks_deselect, PRE_N_I above 90% of VDD | 10 at each corner | 140.7 mV | sf |
-| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.1 mV | fs |
+| interlocks_reset, row 0 wordlines below 10% of VDD | 10 at each corner | 149.2 mV | fs |
 | race_deselect and race_overlap, every corner | nominal | 141.0 mV | sf |
 | race_deselect_low_supply and race_overlap_low_supply, ff at 1.5 V | nominal | 138.4 mV | ff |
 
@@ -155,24 +166,29 @@ table gives it with its parts.
 
 Standby leakage is the worst of six stops, each 1 us long, with the clock
 stopped high and then low after a read, a write and a deselected cycle,
-and of three data patterns. The worst stop was the clock stopped high
-after a write, at 55.6 nA, with the clock stopped low after a read with
-CEN low and the bitlines precharged close behind at 55.4 nA. The parked
-stops drew 37.5 nA or less (CI).
+and of three data patterns. The worst stop was the clock stopped low
+after a read with CEN low and the bitlines precharged, at 55.2 nA with
+every bit at one, with the clock stopped high after a write close behind
+at 53.7 nA. The parked stops drew 37.3 nA or less (CI).
 
 `make periods`, a design run that CI does not make, runs function_period
 at each corner's shortest passing period: 3.5 ns at tt, 6.5 ns at ss,
 3.0 ns at ff, 7.0 ns at sf and 5.0 ns at fs, with high and low phases of
-half the period. Each read back all 80 of its bits on commit 1776ebc,
-and 0.5 ns less lost bits at every corner. The datasheet gives the table
-(section 4.2). The periods are not yet shown on the assembled macro.
+half the period. Each read back all 80 of its bits on commit 34ee1b6, as
+on commit 1776ebc, where 0.5 ns less lost bits at every corner.
+function_period never writes straight after a write. At these periods a
+write straight after another write failed at tt, ss and sf, where the
+second write stored the first write's data, so the periods hold only for
+sequences in which no write follows a write. The datasheet gives the
+table (section 4.2). The periods are not yet shown on the assembled
+macro.
 
 Of the planted faults, fault_idle_interlock (precharge without waiting
 for IDLE), fault_read_buffer and fault_sae_phase were caught in the CI
 run, fault_row_wiring by the row slice's LVS, fault_corner_wiring by the
 corner's LVS and fault_array_contact by the array's DRC. CI prints
-`signoff/pending`, which holds no row of the specification, and the
-project's unmet targets.
+`signoff/pending`, which holds read_energy, the one row of the
+specification that is not met, and the project's unmet targets.
 
 ## 2. Blocks
 
@@ -188,7 +204,7 @@ the schematic.
 | bitcell | Pull-ups pfet_01v8 0.42/0.35, which leak 7 pA at ff where a 0.42/0.15 leaks 3.7 nA. Pull-downs and write pair nfet_01v8 0.42/0.15. Read buffer two nfet_01v8_lvt 0.42/0.15, 124 uA each at ss |
 | replica cells | The bitcell with its storage tied. The active replica cell stores 1, the dummies store 0, and the replica row's write wordline is tied low |
 | precharge | pfet_01v8_hvt 1.5/0.15 precharge, nfet_01v8 0.42/0.15 park |
-| predecoder | Two 2-to-4 predecoders of NAND2 with inverters, 2 um devices for the 17 to 22 fF predecoded lines of the row slice, all pull-ups pfet_01v8_hvt |
+| predecoder | Two 2-to-4 predecoders of NAND2 with inverters, sized for switching energy: NAND2s of 1 um for the 17 to 22 fF predecoded lines of the row slice and inverters of 0.84 over 0.42 um, all pull-ups pfet_01v8_hvt. The select settles in 1.21 ns at ss in the block check |
 | row | NOR2 final gate with pfet_01v8_hvt 1.68 um pull-ups in series and 0.55 um pull-downs, then the wordline driver |
 | wl_driver | NAND2 and inverter for each wordline. RWL driver pfet_01v8_hvt 4 um over nfet_01v8 1.5 um, WWL driver 6 um over 2.5 um |
 | sense | Skewed inverter pfet_01v8_lvt 0.42/0.35 against nfet_01v8 0.8/0.5 under a pfet_01v8_hvt 0.84/0.15 header that conducts only while SAE is high, trip point 0.47 to 0.56 of VDD. Master-slave register of clocked inverters that samples at the fall of SAE, with a local SAE_B inverter of 0.84 over 0.42 um and slave inputs of 1.26 um. Q buffer 2 um over 0.42 um |
@@ -265,10 +281,11 @@ corner's edge, at most 0.6 ns at ss, and took 0.55 ns there in the CI
 run. A planted fault takes the DONE
 gate's input from the wrong track, and LVS catches it. The corner placed
 with the array and both slices was clean in the kit's KLayout deck and in
-Magic's full rules. The core's benches still simulate core_ctrl and the
+Magic's full rules. That check ran before the predecoder's devices were
+narrowed, which moved no rail, well or tap, and has not been run since. The core's benches still simulate core_ctrl and the
 predecoders as schematics: with the extracted corner in their place,
-read_energy gave 6.21 pJ at tt against its limit of 6 pJ (design note
-1.20).
+read_energy, then a step of A0 alone, gave 6.21 pJ at tt against its
+limit of 6 pJ (design note 1.20).
 
 The stock OpenROAD flow places and routes the controller's synthesised
 netlist as it is, on a die of 14.26 um by 40.80 um with 55% of its core
