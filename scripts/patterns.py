@@ -147,9 +147,10 @@ def rbl_droop():
 def read_energy():
     """A word that discharges every read bitline, read after its inverse
     and followed by another read, so that its precharge is a read's. The
-    inverse sits at an address that differs in every bit, once with the
-    address bits rising and once falling, so that both predecoders and
-    every address latch switch in the measured cycle."""
+    inverse sits at an address that differs in every bit, so that both
+    predecoders and every address latch switch in the measured cycle, with
+    three address bits rising after the read of row 1 and all four falling
+    after the read of row 15."""
     cycles = [Cycle("idle"),
               Cycle("read", 14, expect=0x0000), Cycle("read", 1, expect=ONES, label="read_14_1"),
               Cycle("read", 14, expect=0x0000),
