@@ -72,7 +72,10 @@ bench simulates the array and the row and column slices extracted from
 their layouts, capacitance only, with core_ctrl and the predecoders as
 schematics. The figures below come from that run ("CI"). The commits
 after it drop a quit line that did nothing from the benches other than
-read_energy, and change documents.
+read_energy, and change documents and a docstring. A second run, at
+commit 5a751fd, ended the same way in 65 min 32 s and 412.4 CPU-minutes,
+and every figure printed in its 477 bench folders equalled the first
+run's.
 
 | Row | Limit | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
