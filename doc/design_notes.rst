@@ -184,7 +184,7 @@ zapsram8 design notes
    Three attempts were recorded. The first, taken, sized the predecoder
    for energy, with input inverters of 0.84/0.42 and NAND2s of 1/1 um in
    place of 2/1 and 2/2, for 6.275 pJ (commit 34ee1b6). Its select now
-   settles in 1.21 ns at ss, from 0.80 ns, and `make periods` still read
+   settles in 1.21 ns at ss, from 0.80 ns, and ``make periods`` still read
    80 of 80 bits at each corner's period. The second, in a copy of the
    extracted netlists, also took the row slices' NOR2 inputs to 0.84/0.42,
    the precharge pfets to 1.0 um, the sense header to 0.42 um and the
