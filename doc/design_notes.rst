@@ -181,25 +181,17 @@ zapsram8 design notes
    lines, 0.11 pJ in the controller's address latches and 0.09 pJ in the
    predecoder's inverters, the row slices' NOR2 gates and core_ctrl's
    latches, from a copy with one supply source for each driver.
-   Three attempts were recorded. The first, taken, sized the predecoder
-   for energy, with input inverters of 0.84/0.42 and NAND2s of 1/1 um in
-   place of 2/1 and 2/2, for 6.275 pJ (commit 34ee1b6). Its select now
-   settles in 1.21 ns at ss, from 0.80 ns, and ``make periods`` still read
-   80 of 80 bits at each corner's period. The second, in a copy of the
-   extracted netlists, also took the row slices' NOR2 inputs to 0.84/0.42,
-   the precharge pfets to 1.0 um, the sense header to 0.42 um and the
-   SAE_B inverter's pfet to 0.63 um, for 6.159 pJ. The third added a
-   sense and replica input nfet of 0.42/0.35 in place of 0.8/0.5, whose
-   trip point stayed within 0.458 to 0.588 of VDD at the five corners in
-   a DC sweep, with predecoder inverters of 0.42 and NAND2s of 0.84 um,
-   for 6.027 pJ. A 0.42/0.26 nfet took the trip point to 0.447 of VDD at
-   sf. Without the controller's address latches a copy saved 0.21 pJ,
-   but the decoder would then follow A until core_ctrl's hold closes,
-   about 1 ns after CLK at ss, which the 0.5 ns hold of the benches'
-   short read would break. Holding park off saved 0.14 pJ in a copy, but
-   a clock stopped high after a read would then leave the bitlines
-   floating. Only the first attempt was taken, and read_energy stays in
-   signoff/pending.
+   Three attempts are recorded, each on a page of its own. "Read energy
+   attempt 1: predecoder sized for switching energy" was taken. "Read
+   energy attempt 2: row slices, precharge and sense clocking" and "Read
+   energy attempt 3: sense input and a smaller predecoder" were tried
+   only in copies and were not taken. Without the
+   controller's address latches a copy saved 0.21 pJ, but the decoder
+   would then follow A until core_ctrl's hold closes, about 1 ns after CLK
+   at ss, which the 0.5 ns hold of the benches' short read would break.
+   Holding park off saved 0.14 pJ in a copy, but a clock stopped high
+   after a read would then leave the bitlines floating. read_energy stays
+   in signoff/pending.
 
 2. Controller
 -------------
