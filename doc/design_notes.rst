@@ -184,14 +184,13 @@ zapsram8 design notes
    Three attempts are recorded, each on a page of its own. "Read energy
    attempt 1: predecoder sized for switching energy" was taken. "Read
    energy attempt 2: row slices, precharge and sense clocking" and "Read
-   energy attempt 3: sense input and a smaller predecoder" were tried
-   only in copies and were not taken. Without the
-   controller's address latches a copy saved 0.21 pJ, but the decoder
-   would then follow A until core_ctrl's hold closes, about 1 ns after CLK
-   at ss, which the 0.5 ns hold of the benches' short read would break.
-   Holding park off saved 0.14 pJ in a copy, but a clock stopped high
-   after a read would then leave the bitlines floating. read_energy stays
-   in signoff/pending.
+   energy attempt 3: sense input and a smaller predecoder" were tried only
+   in copies and were not taken. Without the controller's address latches
+   a copy saved 0.21 pJ, but the decoder would then follow A until
+   core_ctrl's hold closes, about 1 ns after CLK at ss, which the 0.5 ns
+   hold of the benches' short read would break. Holding park off saved
+   0.14 pJ in a copy, but a clock stopped high after a read would then
+   leave the bitlines floating. read_energy stays in signoff/pending.
 
 2. Controller
 -------------
